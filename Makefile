@@ -1,0 +1,78 @@
+# ==============================================================================
+# Makefile
+# Build, simulation and sign-off targets of horpot
+# ==============================================================================
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CORNER  ?= tt_3v3_27
+IIN     ?= 0:5n:50n
+JOBS    ?= $(shell nproc)
+CORNERS := tt_3v3_27 ss_3v0_m40 ff_3v6_85
+KIT     := $(PDK_ROOT)/ihp-sg13g2
+CONFIG  := signoff/horpot.toml
+
+RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
+
+.PHONY: all rtl sim sweep wake test unit signoff core drc lvs pex model-check flow datasheet clean check-corner
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+rtl: $(RTL_OUT)
+
+$(RTL_OUT) &: rtl/seq.sv flow/synth.ys scripts/seq_spice.py
+	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/rtl
+	cp $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/typ.lib
+	yosys -q -l build/rtl/synth.log flow/synth.ys
+	$(PYTHON) scripts/seq_spice.py build/rtl/seq.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice seq build/rtl/seq.spice
+	iverilog -g2012 -o build/rtl/seq.vvp rtl/seq.sv
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "error: unknown corner '$(CORNER)'; choose one of: $(CORNERS)"; exit 2 ;; esac
+
+sim: check-corner rtl
+	signoff sim $(CONFIG) frame --corner $(CORNER) --out build/sim/frame-$(CORNER)
+
+wake: check-corner rtl
+	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim/wake-$(CORNER)
+
+sweep: check-corner
+	@$(PYTHON) scripts/sweep_points.py "$(IIN)" > /dev/null
+	signoff sim $(CONFIG) sweep --corner $(CORNER) --out build/sim/sweep-$(CORNER) \
+	  $$($(PYTHON) scripts/sweep_points.py "$(IIN)")
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: rtl unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG) -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Not built yet
+# ------------------------------------------------------------------------------
+core drc lvs pex:
+	@echo "error: the drawn core (make core drc lvs pex) is not built yet; see signoff/pending"; exit 1
+
+model-check:
+	@echo "error: the real-number model (make model-check) is not built yet; see signoff/pending"; exit 1
+
+flow:
+	@echo "error: the sequencer's OpenROAD flow (make flow) is not built yet; see signoff/pending"; exit 1
+
+datasheet:
+	@echo "error: the datasheet generator (make datasheet) is not built yet; see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+* wake: whole channel, EN rising to the electrode within 1 mV of its settled value
+.include cells/core.spice
+.include cells/pstat.spice
+.include cells/channel.spice
+.param vdd=3.3 vdd_dig=1.2 vref=0.5
+.option method=gear maxord=2 reltol=1e-4
+
+* Without these hints the operating point of both loops together fails at
+* ss_3v0_m40, although each converges alone.
+.nodeset v(xrp_low.sn)={vref} v(xrp_high.sn)={vref} v(wr_low)={vref} v(wr_high)={vref}
+.nodeset v(cr_low)={vref} v(cr_high)={vref}
+
+* ==============================================================================
+* Supplies and bench pins
+* ==============================================================================
+vvdd   vdd       0  {vdd}
+vdig   vdd_dig   0  {vdd_dig}
+vvref  vref_src  0  {vref}
+rvref  vref_src  vref  1k
+
+vclk   clk_src   0  pulse(0 {vdd_dig} 0.5u 2n 2n 498n 1u)
+rclk   clk_src   clk  100
+cclk   clk       0  5f
+vrstn  rstn_src  0  pwl(0 0 0.1u 0 0.105u {vdd_dig} 0.3u {vdd_dig} 0.305u 0 1u 0 1.005u {vdd_dig})
+rrstn  rstn_src  rst_n  1k
+crstn  rst_n     0  5f
+ven    en_src    0  pwl(0 0 70.2u 0 70.205u {vdd_dig})
+ren    en_src    en  1k
+cen    en        0  5f
+rset1  settle1   0  1k
+rset0  settle0   0  1k
+cset1  settle1   0  5f
+cset0  settle0   0  5f
+
+* ==============================================================================
+* Sequencer
+* ==============================================================================
+* The sequencer runs as its RTL in Icarus and drives both channels' level
+* shifters, because the wake-up figure needs no 1.2 V supply current. The
+* bridge thresholds are equal, so that an edge never passes through an unknown
+* value.
+aseq_in  [clk rst_n en settle1 settle0] [d_clk d_rst_n d_en d_settle1 d_settle0] seq_in
+.model seq_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
+aseq     [d_clk d_rst_n d_en d_settle1 d_settle0]
++        [d_ready d_valid d_en_a d_hold d_bleed d_rst d_clamp d_smp] null seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
+aseq_lo  [d_en_a d_bleed] [en_x bleed_x] seq_lo
+aseq_hi  [d_hold d_rst d_clamp d_smp] [hold_x rst_x clamp_x smp_x] seq_hi
+.model seq_lo dac_bridge out_low=0 out_high={vdd_dig} out_undef=0 t_rise=1n t_fall=1n
+.model seq_hi dac_bridge out_low=0 out_high={vdd_dig} out_undef={vdd_dig} t_rise=1n t_fall=1n
+ren_d    en_x    en_d    2k
+rbleed_d bleed_x bleed_d 2k
+
+* Icarus gives its outputs only after the first event, so the operating point
+* would see every line low. RST_N is pulsed before its release to reset the
+* RTL at 0.3 us, and until 0.5 us the lines that are high in power-down are
+* lifted by the bench.
+vlift    lift    0       pwl(0 {vdd_dig} 0.5u {vdd_dig} 0.505u 0)
+elhold   hold_y  hold_x  lift 0 1
+elrst    rst_y   rst_x   lift 0 1
+elclamp  clamp_y clamp_x lift 0 1
+elsmp    smp_y   smp_x   lift 0 1
+rhold_d  hold_y  hold_d  2k
+rrst_d   rst_y   rst_d   2k
+rclamp_d clamp_y clamp_d 2k
+rsmp_d   smp_y   smp_d   2k
+
+* reference loops, powered with hold open from the start
+vref_en    set_en    0  {vdd}
+rref_en    set_en    ref_en     1k
+
+* ==============================================================================
+* Channels
+* ==============================================================================
+* Each electrode has a twin potentiostat, powered with hold open and the
+* integrator in reset from the start, so the settled electrode voltage comes
+* from the closed loop and not from the end of the record.
+.param rs_low=100k cdl_low=1n   iin_low=1n
+.param rs_high=10k cdl_high=100p iin_high=50n
+
+xch_low    vdd vdd_dig 0 vref we_low vout_low en_d hold_d bleed_d rst_d clamp_d smp_d channel
+rs_low     we_low cdl_low {rs_low}
+cdl_low    cdl_low 0 {cdl_low}
+iin_low    cdl_low 0 {iin_low}
+cout_low   vout_low 0 5p
+xrb_low    vdd 0 ref_en nb_low pb_low vc_low bias
+xrp_low    vdd 0 ref_en 0 0 nb_low vref wr_low ri_low pstat
+xri_low    vdd 0 0 vc_low ri_low integ
+rsr_low    wr_low cr_low {rs_low}
+cdr_low    cr_low 0 {cdl_low}
+iir_low    cr_low 0 {iin_low}
+
+xch_high   vdd vdd_dig 0 vref we_high vout_high en_d hold_d bleed_d rst_d clamp_d smp_d channel
+rs_high    we_high cdl_high {rs_high}
+cdl_high   cdl_high 0 {cdl_high}
+iin_high   cdl_high 0 {iin_high}
+cout_high  vout_high 0 5p
+xrb_high   vdd 0 ref_en nb_high pb_high vc_high bias
+xrp_high   vdd 0 ref_en 0 0 nb_high vref wr_high ri_high pstat
+xri_high   vdd 0 0 vc_high ri_high integ
+rsr_high   wr_high cr_high {rs_high}
+cdr_high   cr_high 0 {cdl_high}
+iir_high   cr_high 0 {iin_high}
+
+.control
+save v(en) v(we_low) v(wr_low) v(we_high) v(wr_high) v(xch_low.hold_ls)
+tran 100n 130.2u
+
+meas tran t_en when v(en)=0.6 rise=1
+meas tran t_release when v(xch_low.hold_ls)=1.5 fall=1
+let release_us = (t_release - t_en) * 1e6
+print release_us
+
+* last time outside the 1 mV band, counted from EN at the pin
+let after_en = time > t_en
+foreach case low high
+  let error_v = abs(v(we_$case) - v(wr_$case)) * after_en
+  let outside = error_v > 1e-3
+  let t_last = vecmax(time * outside)
+  let step_mv = vecmax(error_v) * 1e3
+  let t_us = (t_last - t_en) * 1e6
+  if t_us < 0
+    let t_us = 0
+  end
+  echo "electrode $case"
+  print step_mv
+  print t_us
+end
+.endc
+.end

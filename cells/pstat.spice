@@ -1,0 +1,31 @@
+* ==============================================================================
+* pstat.spice
+* Potentiostat: OTA, regulating NMOS, isolation resistor, hold switch
+* ==============================================================================
+
+.subckt pstat VDD VSS en_a hold bleed nbias VREF WE INT
+
+* regulation loop
+xota  VDD    VSS    en_a   nbias  VREF  SN    gate  ota
+xmn   INT    gate   SN     VSS    sg13_hv_nmos  w=1u   l=20u  ng=1  $ long: low DIBL at the 1.25 V reset step, low gm at 50 nA
+
+* electrode isolation
+* The OTA senses SN, not WE. R_iso with the electrode's C_dl gives the zero
+* that holds the loop stable at 1 nA.
+xriso SN     WE     VSS    rppd   w=1u    l=390u  b=0                $ 100 kOhm
+
+* hold switch
+xmh   SN     hold   VREF   VSS    sg13_hv_nmos  w=2u   l=0.5u ng=1  $ about 1 kOhm at VDD 3.0 V and VREF 0.6 V
+
+* settling sink
+* While the electrode settles, 100 nA from SN keeps Mn conducting, so C_dl
+* relaxes through the loop even when the OTA's offset puts SN's target below
+* the level that hold left.
+xmbl  sink   nbias  VSS    VSS    sg13_hv_nmos  w=0.4u l=8u   ng=1  $ a tenth of the unit: 100 nA, over 1.5 mV across R_iso + R_s
+xmbs  SN     bleed  sink   VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1  $ small, for little charge and junction leakage on SN
+
+* wire loads
+xcsn  SN     VSS    cparasitic  c=20f
+xcwe  WE     VSS    cparasitic  c=50f
+
+.ends pstat

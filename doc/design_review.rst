@@ -1,0 +1,87 @@
+=====================
+horpot design review
+=====================
+
+1. Findings
+===========
+
+The architecture was reviewed before any circuit was drawn, by working concrete
+cases through it at the worst corner. The findings and the later cases are kept
+here with the fix that was taken and the run that covers each. A finding whose
+test is not built yet says so, and its item stands in ``signoff/pending``.
+
+1.1 Review of the architecture
+------------------------------
+
+The table below lists the findings of the architecture review.
+
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| id  | failing case                           | severity | fix                                    | test or run                              |
++=====+========================================+==========+========================================+==========================================+
+| R1  | The loop holds SN, so the electrode    | high     | Electrode range restated (R_s 10 to    | ``wake`` bench at 1 nA (100 kOhm, 1 nF)  |
+|     | relaxes through (R_iso + R_s) C_dl. A  |          | 100 kOhm, C_dl 100 pF to 1 nF), hold   | and 50 nA (10 kOhm, 100 pF), settled     |
+|     | 2 nF, 1 kOhm electrode with -2 mV of   |          | switch of 1 kOhm from SN to VREF,      | value from a twin loop held in its       |
+|     | offset came within 1 mV only 190 us    |          | SETTLE[1:0] counts of 64 to 1280       | closed-loop operating point, at every    |
+|     | after hold release.                    |          | cycles before READY.                   | corner (row wake). The mismatch wake run |
+|     |                                        |          |                                        | and the per-code settle run are not      |
+|     |                                        |          |                                        | built yet (pending).                     |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| R2  | Power-down current on the 1.2 V supply | high     | Latch clock gate at the CLK input,     | ``frame`` prints i_pd_vdd_na and         |
+|     | with CLK running: synchroniser flops   |          | enabled by EN and held on until the    | i_pd_dig_na apart from a transient with  |
+|     | and cell leakage above the 40 nA share.|          | power-down entry is complete.          | CLK running (row power_down holds the    |
+|     |                                        |          |                                        | sum). The flow's report_power comes with |
+|     |                                        |          |                                        | the flow (pending).                      |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| R3  | VDD present and VDD_DIG absent leaves  | high     | ``guard`` in the VDD domain forces the | Guard in the top level (``channel``);    |
+|     | the level-shifter latches undefined.   |          | power-down code below about 0.8 V.     | its block benches show the threshold     |
+|     |                                        |          |                                        | (0.61 to 0.82 V). The supply-order bench |
+|     |                                        |          |                                        | is not built yet (pending).              |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| R4  | Overrange drives the regulating NMOS   | high     | Catch on INT (NMOS follower from       | Catch in ``integ``; OTA output clamp in  |
+|     | into triode, the OTA rails and the next|          | vclamp), OTA output clamped below      | ``ota``. The overrange frame bench is    |
+|     | reset kicks the electrode.             |          | VREF + 1.5 V.                          | not built yet (pending). Row drift       |
+|     |                                        |          |                                        | covers the catch's leakage.              |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| R5  | A sample edge on the rising edge that  | medium   | clamp and smp come from falling-edge   | ``frame`` prints clamp_lag_ns and        |
+|     | also closes the reset loses up to 16%  |          | flops, so smp opens half a clock       | smp_rst_ns at the level-shifter outputs. |
+|     | FS through level-shifter skew.         |          | before rst rises.                      | The sequencer's own bench is pending.    |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| R6  | The CDS load took the swing the rows   | medium   | 4 pF of cap_cmim on INT in total (C_int| Rows function and function_tt; the sweep |
+|     | assume.                                |          | 3.5 pF, C_a 0.5 pF), loss to VOUT 8%   | prints the gain (24.1 mV/nA at tt).      |
+|     |                                        |          | or less.                               |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| R7  | CPU time of the whole-channel run      | medium   | Frame bench of about 260 us, wake      | README records CPU per simulated         |
+|     | against the 30-minute CI aim.          |          | bench on its own, three corners first. | microsecond, ``make sim`` at ss_3v0_m40  |
+|     |                                        |          |                                        | and the CI wall time.                    |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| R8  | The noise split left out the thermal   | medium   | Noise budget taken as charge at INT;   | ``noise`` prints electrode, OTA, TG and  |
+|     | noise of R_iso and R_s on C_dl.        |          | the stretch row is expected unmet.     | clamp terms apart (row noise_stretch).   |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+
+1.2 Second review of the plan
+-----------------------------
+
+Three more cases were worked by hand through the plan. Each is kept below in
+short form with what was done.
+
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| id  | failing case                           | severity | fix                                    | test or run                              |
++=====+========================================+==========+========================================+==========================================+
+| S1  | At 1 nA with the OTA offset below      | high     | Proposed: a sink of about 100 nA on SN | Still open (``settle-bleed``). A probe   |
+|     | VREF, the regulating NMOS turns off at |          | while settling, off before the first   | of the hold release at tt shows the OTA  |
+|     | hold release and C_dl discharges only  |          | frame. It needs a sixth control line,  | output at its low rail during hold with  |
+|     | by I_in, so the first frames read low. |          | because the settle phase and the gap   | the systematic offset alone. A sink      |
+|     |                                        |          | between frames carry the same code.    | gated by hold was tried and rejected     |
+|     |                                        |          |                                        | (see the failure notes).                 |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| S2  | The allowed OTA offset (1.5 mV at 3    | high     | Offset sum held under 1 mV; the wake   | Still open (``wake-offset-budget``). The |
+|     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from a   | wake bench takes the settled value from  |
+|     | 50 us wake limit at the largest        |          | closed-loop operating point.           | a twin loop. The OTA offset sigma is     |
+|     | electrode.                             |          |                                        | 0.47 mV, so the budget is not met.       |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| S3  | With EN high at power-up, READY comes  | high     | After RST_N, hold stays on for one     | Fixed in ``rtl/seq.sv``: the count runs  |
+|     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at |  in power-down with the clock gate open, |
+|     |                                        |          | the start of the first wake.           | or is added to the first wake. The frame |
+|     |                                        |          |                                        | and wake benches run through it. The     |
+|     |                                        |          |                                        | sequencer's bench is pending.            |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+

@@ -1,0 +1,142 @@
+=======================
+horpot design failures
+=======================
+
+Each failure met during design is kept here with its cause and the fix. The
+figures come from the block benches in ``benches/blocks`` or the sign-off
+benches, on the schematic.
+
+1. Reference and guard
+======================
+
+1.1 Clamp level from MOS drops
+  A vclamp made of MOS drops and a resistor drop stays flat over temperature
+  only near 1.08 V (NMOS) or 1.25 V (PMOS) or whole multiples of these. The
+  level is now a PMOS diode whose body effect lifts its drop to 1.6 V.
+
+1.2 Clamp level moved with the supply
+  With the diode's well on VDD, vclamp moved 0.25 V per volt of supply (1.49 V
+  at ff, 3.0 V, 85 C). The well now sits one PMOS drop above vclamp, which cuts
+  the supply dependence to about 0.01 V/V.
+
+1.3 Slow clamp recovery
+  At 2 uA the long diode took 2.3 us at ss to recover from a re-clamp, against
+  about 2.5 us available. The branch now carries 3 uA (1.6 us).
+
+1.4 Guard too slow at ss, -40 C
+  The detector's stack current is about 10 pA there, so a loss of VDD_DIG went
+  unseen for more than 200 us. A 216 fF kick capacitor from VDD_DIG to the
+  mirror gate now gives 4 us for a step.
+
+1.5 Reference current 4% high
+  Channel-length modulation gave 1.044 uA into a 1 V drain with a 390 um
+  resistor. The resistor is now 400 um long.
+
+1.6 Start-up kick too strong
+  The first kick device (1 um by 1 um) drove an elevenfold current overshoot.
+  It was weakened to 0.5 um by 4 um; the overshoot was not measured again.
+
+2. OTA and potentiostat
+=======================
+
+2.1 Loop gain taken from VREF
+  An AC signal on VREF overstated the phase margin by 10 to 14 degrees, because
+  the pair's input capacitance couples VREF straight into SN. The loop bench
+  now compares the impedance at SN of the closed loop and of a copy whose loop
+  is opened for AC only.
+
+2.2 No headroom at ss with VREF 0.3 V
+  With the pair's body on its source, the pair sat 0.11 V from the edge of
+  saturation above the long NMOS loads. The body now goes to VDD, which lifts
+  the tail by 0.6 V and raises the input capacitance from 0.39 to 0.48 pF.
+
+2.3 Load mirror mismatch
+  A 20/10 load in moderate inversion gave 0.59 mV offset sigma. The 6/16 loads
+  in strong inversion have about a fifth of the pair's transconductance.
+
+2.4 Second stage unstable
+  A second-stage NMOS of 2.4/3, sized for zero systematic offset, gave 40 uS
+  and a right-half-plane zero. It is now 8/2 in two fingers with a 21 kOhm
+  nulling resistor (69 degrees as a follower).
+
+2.5 Output clamp too high, then starving the pull-up
+  The first clamp sat at VREF + 1.51 V. Wider clamp diodes lowered it, and the
+  series device was widened to 40/2 in four fingers so it stays fully on below
+  the clamp level.
+
+2.6 Margin at 50 nA
+  Mn of 2/10 gave 52 degrees at ff, 50 nA and R_s 100 kOhm, because the
+  crossover sat close to the pole at SN. Mn of 1/20 lowers its
+  transconductance at 50 nA to 0.5 uS (57 degrees worst, at ss).
+
+2.7 Length mismatch in the pair
+  The kit draws one absolute length mismatch for each instance, which added
+  about 0.12 mV at L = 2 um. Each side is now four instances (0.47 mV sigma).
+
+2.8 Output clamp current in the VREF pin
+  The clamp's diode stack ended on the OTA's positive input, so 1 uA flowed
+  into VREF and lifted it by 1 mV through the bench's 1 kOhm. The stack now
+  ends on a PMOS follower of that input, which draws no current from VREF.
+
+2.9 Hold-gated sink on SN
+  A 2 uA sink on SN while hold is on was meant to keep Mn conducting through
+  the handover. Mn (1/20) can carry only about 0.3 uA within the OTA's output
+  range, so the OTA railed and SN jumped 40 mV at release. A 0.4 uA sink with a
+  4 kOhm hold switch still left the OTA at its clamp. The sink was removed; a
+  sink during settling needs its own control line (pending).
+
+3. Integrator and CDS
+=====================
+
+3.1 Leakage bench with the clamp open from the start
+  H floated and was driven below VSS as A fell, which forward-biased the clamp
+  junction and read C_eff 1% high. The bench now holds the clamp until 10.5 us,
+  as in a frame.
+
+3.2 Reset charge injection read 3 mV
+  The measure subtracted a 4 pF slope while INT carries 6 pF until the clamp
+  opens. It now takes the peak step right after reset release (0.35 to
+  0.62 mV).
+
+3.3 Reset PMOS larger than needed
+  A 1/0.5 reset PMOS reset INT in 130 ns, with more channel charge and leakage
+  than needed. A 0.5/0.5 device still resets in 195 to 313 ns.
+
+4. Benches and simulation
+=========================
+
+4.1 Zero-input operating point
+  At exactly zero input ngspice's DC solution fails, and its transient
+  fallback is no settled loop (WE at 0.09 V). The sweep and drift benches seed
+  10 fA that ramps to zero within 1 us, well before reset release.
+
+4.2 Tighter drift tolerances stopped the run
+  abstol 1e-16 with vntol 1e-9 stopped with "timestep too small" at the reset
+  edge. The drift bench uses reltol 1e-5 alone, which moves the result by about
+  1% against 1e-6.
+
+4.3 Whole-channel run stopped at a clock edge
+  With KLU, and with gear at reltol 1e-3 and trtol 7, the frame bench stopped
+  with "timestep too small" at 10 to 15 us. Gear of order 2 at reltol 1e-4 and
+  trtol 3 runs through, without KLU.
+
+4.4 Output step of ngspice's tstep
+  With a 5 ns print step the sequencer alone cost 13 s of CPU per simulated
+  microsecond, because the print step caps the time step. A 100 ns print step
+  gives about a third of that.
+
+4.5 Sequencer in d_cosim
+  The wake bench first ran the sequencer's RTL in d_cosim (Icarus). The
+  operating point then failed in every gmin and source stepping, and a second
+  Icarus or Verilator instance in one run crashed ngspice. The wake bench now
+  simulates the standard cells, and one sequencer drives both channels.
+
+4.6 Noise analysis traps
+  ``.noise`` needs an AC value on its input source, ``meas`` does not read
+  noise results, and ``let`` vectors vanish when a later analysis changes the
+  plot. The noise bench reads the spectra by index after ``setplot previous``
+  and carries scalars in ``set`` variables.
+
+4.7 pytest tolerance
+  ``pytest.approx`` has an absolute tolerance of 1e-12 by default, which passed
+  a 5% error on values of V squared. The noise tests use ``abs=0``.
