@@ -67,12 +67,11 @@ short form with what was done.
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | id  | failing case                           | severity | fix                                    | test or run                              |
 +=====+========================================+==========+========================================+==========================================+
-| S1  | At 1 nA with the OTA offset below      | high     | Proposed: a sink of about 100 nA on SN | Still open (``settle-bleed``). A probe   |
-|     | VREF, the regulating NMOS turns off at |          | while settling, off before the first   | of the hold release at tt shows the OTA  |
-|     | hold release and C_dl discharges only  |          | frame. It needs a sixth control line,  | output at its low rail during hold with  |
-|     | by I_in, so the first frames read low. |          | because the settle phase and the gap   | the systematic offset alone. A sink      |
-|     |                                        |          | between frames carry the same code.    | gated by hold was tried and rejected     |
-|     |                                        |          |                                        | (see the failure notes).                 |
+| S1  | At 1 nA with the OTA offset below      | high     | A 100 nA sink on SN during the first   | Fixed. ``benches/blocks/pstat_settle.sp``|
+|     | VREF, the regulating NMOS turns off at |          | half of the settle count, on a sixth   | at tt_3v3_27, 1 nA, nominal electrode,   |
+|     | hold release and C_dl discharges only  |          | control line (bleed) from the          | offset forced to -1.5 mV and +1.5 mV:    |
+|     | by I_in, so the first frames read low. |          | sequencer, so the loop has the second  | first window -0.012% and -0.004% FS with |
+|     |                                        |          | half to recover.                       | the sink, -2.0% and +0.012% FS without.  |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | S2  | The allowed OTA offset (1.5 mV at 3    | high     | Offset sum held under 1 mV; the wake   | Still open (``wake-offset-budget``). The |
 |     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from a   | wake bench takes the settled value from  |
@@ -80,7 +79,7 @@ short form with what was done.
 |     | electrode.                             |          |                                        | 0.47 mV, so the budget is not met.       |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | S3  | With EN high at power-up, READY comes  | high     | After RST_N, hold stays on for one     | Fixed in ``rtl/seq.sv``: the count runs  |
-|     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at |  in power-down with the clock gate open, |
+|     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at | in power-down with the clock gate open,  |
 |     |                                        |          | the start of the first wake.           | or is added to the first wake. The frame |
 |     |                                        |          |                                        | and wake benches run through it. The     |
 |     |                                        |          |                                        | sequencer's bench is pending.            |

@@ -82,8 +82,11 @@ benches, on the schematic.
   A 2 uA sink on SN while hold is on was meant to keep Mn conducting through
   the handover. Mn (1/20) can carry only about 0.3 uA within the OTA's output
   range, so the OTA railed and SN jumped 40 mV at release. A 0.4 uA sink with a
-  4 kOhm hold switch still left the OTA at its clamp. The sink was removed; a
-  sink during settling needs its own control line (pending).
+  4 kOhm hold switch still left the OTA at its clamp. The sink now draws
+  100 nA only during the first half of the settle count, on a sixth control
+  line (bleed). With the OTA's offset forced to -1.5 mV at 1 nA on the nominal
+  electrode, the first window read -2.0% FS without it and -0.012% FS with it
+  (``benches/blocks/pstat_settle.sp``, tt_3v3_27).
 
 3. Integrator and CDS
 =====================
@@ -126,17 +129,37 @@ benches, on the schematic.
   gives about a third of that.
 
 4.5 Sequencer in d_cosim
-  The wake bench first ran the sequencer's RTL in d_cosim (Icarus). The
-  operating point then failed in every gmin and source stepping, and a second
-  Icarus or Verilator instance in one run crashed ngspice. The wake bench now
-  simulates the standard cells, and one sequencer drives both channels.
+  Two Icarus or Verilator instances of d_cosim in one run crashed ngspice, so
+  one RTL instance drives both channels of the wake bench. With the usual
+  bridge thresholds (0.3 and 0.7 of the supply) every clock edge passed through
+  an unknown value, which Verilog counts as an edge, and the frame ran at
+  almost twice its rate. The thresholds are now equal. Icarus also gives its
+  outputs only after its first event, so the operating point saw every line
+  low, hold open, and the electrode at 0 V. The benches now pulse RST_N before
+  its release and lift the lines that are high in power-down until 0.5 us.
 
-4.6 Noise analysis traps
+4.6 Standard cells at transistor level
+  The synthesised sequencer costs about 12 s of CPU per simulated microsecond
+  at transistor level, and with a series resistor and a decoupling capacitor on
+  the 1.2 V supply every whole-channel run stopped with "timestep too small" at
+  a clock edge. The frame and wake benches sequence the channel with the RTL,
+  and the seqsupply bench runs the standard cells alone for 16 us for their
+  supply current. Beside the channel at ss_3v0_m40, the standard cells also
+  stopped the operating point.
+
+4.7 Operating point of the wake bench
+  At ss_3v0_m40 the operating point of the two channels and the two reference
+  loops together failed in every gmin and source stepping, though each part
+  converged alone. Node hints on the reference loops' SN and electrode nodes
+  let it converge. At ff_3v6_85 it still takes ngspice's transient fallback,
+  which the sign-off run notes.
+
+4.8 Noise analysis traps
   ``.noise`` needs an AC value on its input source, ``meas`` does not read
   noise results, and ``let`` vectors vanish when a later analysis changes the
   plot. The noise bench reads the spectra by index after ``setplot previous``
   and carries scalars in ``set`` variables.
 
-4.7 pytest tolerance
+4.9 pytest tolerance
   ``pytest.approx`` has an absolute tolerance of 1e-12 by default, which passed
   a 5% error on values of V squared. The noise tests use ``abs=0``.
