@@ -1,4 +1,9 @@
 * frame: whole channel, power-down, wake, settle and one frame at 50 nA
+* ==============================================================================
+* frame.sp
+* Whole channel through one frame at 50 nA
+* ==============================================================================
+
 .include cells/core.spice
 .include cells/pstat.spice
 .include cells/channel.spice

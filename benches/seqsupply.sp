@@ -1,4 +1,9 @@
 * seqsupply: 1.2 V supply current of the synthesised sequencer, transistor level
+* ==============================================================================
+* seqsupply.sp
+* Supply current of the synthesised sequencer
+* ==============================================================================
+
 .include build/rtl/seq.spice
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .csparam vdd_dig_cs={vdd_dig}

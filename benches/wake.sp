@@ -1,4 +1,9 @@
 * wake: whole channel, EN rising to the electrode within 1 mV of its settled value
+* ==============================================================================
+* wake.sp
+* Wake-up of the whole channel at 1 nA and 50 nA
+* ==============================================================================
+
 .include cells/core.spice
 .include cells/pstat.spice
 .include cells/channel.spice

@@ -1,4 +1,9 @@
 * pstat_settle: first window after settling at 1 nA with the OTA offset forced
+* ==============================================================================
+* pstat_settle.sp
+* First window after settling with a forced offset
+* ==============================================================================
+
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .param voff=-1.5m bleed_on=1 iin=1n rs=20k cdl=220p
 .option method=gear maxord=2 reltol=1e-5

@@ -1,4 +1,9 @@
 * seq_tran: sequencer standard cells alone, wake and settle
+* ==============================================================================
+* seq_tran.sp
+* Standard-cell sequencer alone through wake
+* ==============================================================================
+
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .include build/rtl/seq.spice
 .option method=gear maxord=2 reltol=1e-4 trtol=3
