@@ -7,11 +7,11 @@ import importlib.util
 import math
 import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from scriptrun import figures, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "noise.py"
@@ -26,17 +26,7 @@ KT = 1.380649e-23 * 300.15
 
 
 def run(*args, signoff_dir=None):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        env["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, env=env, cwd=ROOT)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split(" = ") for line in result.stdout.splitlines())
-    return {name: float(value) for name, value in pairs}
+    return run_script(SCRIPT, *args, signoff_dir=signoff_dir)
 
 
 def run_folder(folder, loop="noise_pole.txt", electrode="noise_pole.txt",
