@@ -25,13 +25,17 @@ vclk   clk_src   0  pulse(0 {vdd_dig} 0.5u 2n 2n 498n 1u)
 rclk   clk_src   clk   100
 vrstn  rstn_src  0  pwl(0 0 0.1u 0 0.105u {vdd_dig} 0.3u {vdd_dig} 0.305u 0 1u 0 1.005u {vdd_dig})
 rrstn  rstn_src  rst_n 1k
-ven    en_src    0  pwl(0 0 72.2u 0 72.205u {vdd_dig})
+ven    en_src    0  pwl(0 0 171.2u 0 171.205u {vdd_dig})
 ren    en_src    en    1k
+vset0  set0_src  0  {vdd_dig}
 rset1  settle1   0  1k
-rset0  settle0   0  1k
+rset0  set0_src  settle0  1k
 cpins  clk       0  10f
 crstn  rst_n     0  10f
 cen    en        0  10f
+
+* SETTLE[1:0] = 1 (160 cycles), the code of the nominal electrode, so the
+* first settle count after reset runs up to 162 us and EN rises after it.
 
 * ==============================================================================
 * Sequencer
@@ -82,7 +86,7 @@ cvalid valid 0  10f
 
 .control
 save v(vout) v(xch.rst_ls) v(xch.clamp_ls) v(xch.smp_ls) i(vvdd) i(vdig)
-tran 100n 263.5u
+tran 100n 458.5u
 
 * frame edges at the level-shifter outputs
 meas tran t_rst_fall   when v(xch.rst_ls)=1.5 fall=1
@@ -109,8 +113,8 @@ let p_dig_mw = -i_dig_frame * vdd_dig_cs * 1e3
 let p_active_mw = p_vdd_mw + p_dig_mw
 
 * power-down after the first settle count, CLK running
-meas tran i_pd_vdd avg i(vvdd) from=66u to=72u
-meas tran i_pd_dig avg i(vdig) from=66u to=72u
+meas tran i_pd_vdd avg i(vvdd) from=165u to=171u
+meas tran i_pd_dig avg i(vdig) from=165u to=171u
 let i_pd_vdd_na = -i_pd_vdd * 1e9
 let i_pd_dig_na = -i_pd_dig * 1e9
 let i_pd_na = i_pd_vdd_na + i_pd_dig_na

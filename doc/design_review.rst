@@ -80,7 +80,9 @@ short form with what was done.
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | S3  | With EN high at power-up, READY comes  | high     | After RST_N, hold stays on for one     | Fixed in ``rtl/seq.sv``: the count runs  |
 |     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at | in power-down with the clock gate open,  |
-|     |                                        |          | the start of the first wake.           | or is added to the first wake. The frame |
-|     |                                        |          |                                        | and wake benches run through it. The     |
-|     |                                        |          |                                        | sequencer's bench is pending.            |
+|     |                                        |          | the start of the first wake.           | or is added to the first wake.           |
+|     |                                        |          |                                        | ``benches/blocks/frame_powerup.sp`` at   |
+|     |                                        |          |                                        | tt_3v3_27 (VREF ramped from 0 V, EN high,|
+|     |                                        |          |                                        | SETTLE 1): first swing 1.20114 V against |
+|     |                                        |          |                                        | 1.20107 V from a settled start.          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+

@@ -32,8 +32,8 @@ Every figure below is from the schematic with the kit's devices and estimated wi
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.203 V | tt_3v3_27 | schematic | frame |
-| function (output swing, 50 nA) | 0.85 to 1.45 V | 1.095 to 1.334 V | ss_3v0_m40, ff_3v6_85 | schematic | frame |
+| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.201 V | tt_3v3_27 | schematic | frame |
+| function (output swing, 50 nA) | 0.85 to 1.45 V | 1.093 to 1.333 V | ss_3v0_m40, ff_3v6_85 | schematic | frame |
 | inl | 0.3 % FS | 0.038 % FS | ff_3v6_85 | schematic | sweep |
 | drift (85 C) | +/-100 pA | 2.8 pA | ff_3v6_85 | schematic | drift |
 | we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | -6.84 to -3.72 mV | tt_3v3_27, VREF 0.3 V | schematic | offset |
@@ -101,10 +101,10 @@ The table below records the CPU time of the whole-channel runs on this machine.
 
 | run | simulated time | CPU |
 |---|---|---|
-| frame, channel with the RTL sequencer | 263.5 us | 37 to 50 s per corner (about 0.18 s per simulated us) |
+| frame, channel with the RTL sequencer | 458.5 us | 72 s at tt_3v3_27 (about 0.16 s per simulated us) |
 | wake, two channels and two reference loops | 130 us | 56 to 86 s per corner |
 | seqsupply, standard cells at transistor level | 16 us | 167 s at tt_3v3_27 (about 10 s per simulated us) |
-| `make sim CORNER=ss_3v0_m40` | 263.5 us | 42 s of wall time |
+| `make sim CORNER=ss_3v0_m40` | 458.5 us | 64 s of wall time |
 | `.ci/run` on a clean clone, 8 cores | | 3 min 17 s of wall time (10 min 32 s of CPU) |
 
 The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner.
