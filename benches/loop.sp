@@ -44,6 +44,7 @@ cgate2 xp2.gate  0    1
 .save v(xp1.sn) v(xp2.sn)
 
 .control
+* loop gain of each electrode, read by scripts/phase_margin.py
 foreach rval 10k 100k
   foreach cval 100p 1n
     alterparam rs=$rval
@@ -51,11 +52,7 @@ foreach rval 10k 100k
     reset
     ac dec 40 0.1 1g
     let loop_gain = v(xp2.sn)/v(xp1.sn) - 1
-    let gain_db = db(loop_gain)
-    let margin = 180 + 180/pi*cph(loop_gain)
-    echo electrode Rs $rval Cdl $cval
-    meas ac ugf_hz when gain_db=0 fall=last
-    meas ac pm_deg find margin when gain_db=0 fall=last
+    wrdata loop_{$rval}_{$cval}.txt loop_gain
     destroy all
   end
 end

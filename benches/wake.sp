@@ -10,10 +10,6 @@
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .option method=gear maxord=2 reltol=1e-4
 
-* Without these hints the operating point of both loops together fails at
-* ss_3v0_m40, although each converges alone.
-.nodeset v(xrp_low.sn)={vref} v(xrp_high.sn)={vref} v(wr_low)={vref} v(wr_high)={vref}
-.nodeset v(cr_low)={vref} v(cr_high)={vref}
 
 * ==============================================================================
 * Supplies and bench pins
@@ -70,45 +66,36 @@ rrst_d   rst_y   rst_d   2k
 rclamp_d clamp_y clamp_d 2k
 rsmp_d   smp_y   smp_d   2k
 
-* reference loops, powered with hold open from the start
-vref_en    set_en    0  {vdd}
-rref_en    set_en    ref_en     1k
+* replica of R_iso for its value at the corner
+vrep       rep       0  0.1
+xrep       rep       0  0  rppd  w=1u l=390u b=0
 
 * ==============================================================================
 * Channels
 * ==============================================================================
-* Each electrode has a twin potentiostat, powered with hold open and the
-* integrator in reset from the start, so the settled electrode voltage comes
-* from the closed loop and not from the end of the record.
+* The loop holds SN at its target within microseconds, while C_dl relaxes for
+* up to 1.2 ms. The settled electrode voltage is therefore SN at the end of the
+* record less I_in x R_iso, with R_iso taken from a replica, and not the end of
+* the record itself.
 .param rs_low=100k cdl_low=1n   iin_low=1n
 .param rs_high=10k cdl_high=100p iin_high=50n
+.csparam iin_low_cs={iin_low}
+.csparam iin_high_cs={iin_high}
 
 xch_low    vdd vdd_dig 0 vref we_low vout_low en_d hold_d bleed_d rst_d clamp_d smp_d channel
 rs_low     we_low cdl_low {rs_low}
 cdl_low    cdl_low 0 {cdl_low}
 iin_low    cdl_low 0 {iin_low}
 cout_low   vout_low 0 5p
-xrb_low    vdd 0 ref_en nb_low pb_low vc_low bias
-xrp_low    vdd 0 ref_en 0 0 nb_low vref wr_low ri_low pstat
-xri_low    vdd 0 0 vc_low ri_low integ
-rsr_low    wr_low cr_low {rs_low}
-cdr_low    cr_low 0 {cdl_low}
-iir_low    cr_low 0 {iin_low}
 
 xch_high   vdd vdd_dig 0 vref we_high vout_high en_d hold_d bleed_d rst_d clamp_d smp_d channel
 rs_high    we_high cdl_high {rs_high}
 cdl_high   cdl_high 0 {cdl_high}
 iin_high   cdl_high 0 {iin_high}
 cout_high  vout_high 0 5p
-xrb_high   vdd 0 ref_en nb_high pb_high vc_high bias
-xrp_high   vdd 0 ref_en 0 0 nb_high vref wr_high ri_high pstat
-xri_high   vdd 0 0 vc_high ri_high integ
-rsr_high   wr_high cr_high {rs_high}
-cdr_high   cr_high 0 {cdl_high}
-iir_high   cr_high 0 {iin_high}
 
 .control
-save v(en) v(we_low) v(wr_low) v(we_high) v(wr_high) v(xch_low.hold_ls)
+save v(en) v(we_low) v(we_high) v(xch_low.xcore.xpstat.sn) v(xch_high.xcore.xpstat.sn) v(xch_low.hold_ls) i(vrep)
 tran 100n 130.2u
 
 meas tran t_en when v(en)=0.6 rise=1
@@ -116,20 +103,18 @@ meas tran t_release when v(xch_low.hold_ls)=1.5 fall=1
 let release_us = (t_release - t_en) * 1e6
 print release_us
 
-* last time outside the 1 mV band, counted from EN at the pin
-let after_en = time > t_en
-foreach case low high
-  let error_v = abs(v(we_$case) - v(wr_$case)) * after_en
-  let outside = error_v > 1e-3
-  let t_last = vecmax(time * outside)
-  let step_mv = vecmax(error_v) * 1e3
-  let t_us = (t_last - t_en) * 1e6
-  if t_us < 0
-    let t_us = 0
-  end
-  echo "electrode $case"
-  print step_mv
-  print t_us
-end
+* settled electrode voltages
+meas tran i_rep find i(vrep) at=130u
+meas tran sn_low_end find v(xch_low.xcore.xpstat.sn) at=130u
+meas tran sn_high_end find v(xch_high.xcore.xpstat.sn) at=130u
+let r_iso = -0.1 / i_rep
+let settled_low = sn_low_end - iin_low_cs * r_iso
+let settled_high = sn_high_end - iin_high_cs * r_iso
+
+* electrode error against its settled value, read by scripts/wake_band.py
+let error_low = v(we_low) - settled_low
+let error_high = v(we_high) - settled_high
+wrdata wake_low.txt error_low v(en)
+wrdata wake_high.txt error_high v(en)
 .endc
 .end

@@ -18,11 +18,18 @@ xriso SN     WE     VSS    rppd   w=1u    l=390u  b=0                $ 100 kOhm
 xmh   SN     hold   VREF   VSS    sg13_hv_nmos  w=2u   l=0.5u ng=1  $ about 1 kOhm at VDD 3.0 V and VREF 0.6 V
 
 * settling sink
-* While the electrode settles, 100 nA from SN keeps Mn conducting, so C_dl
+* While the electrode settles, about 30 nA from SN keeps Mn conducting, so C_dl
 * relaxes through the loop even when the OTA's offset puts SN's target below
-* the level that hold left.
-xmbl  sink   nbias  VSS    VSS    sg13_hv_nmos  w=0.4u l=8u   ng=1  $ a tenth of the unit: 100 nA, over 1.5 mV across R_iso + R_s
-xmbs  SN     bleed  sink   VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1  $ small, for little charge and junction leakage on SN
+* the level that hold left. The sink's switch turns off over microseconds,
+* because a sudden stop kicked the electrode by 1.7 mV at 1 nA, where the loop
+* is slowest.
+xmbl  sink   nbias  VSS    VSS    sg13_hv_nmos  w=0.3u l=30u  ng=1  $ about 20 nA: above 1.5 mV across R_iso + R_s
+xmbs  SN     slow   sink   VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1  $ small, for little charge and junction leakage on SN
+xmbi1 bleed_n bleed VDD    VDD    sg13_hv_pmos  w=0.5u l=0.5u ng=1  $ inverter
+xmbi2 bleed_n bleed VSS    VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1  $ inverter
+xmbu  slow   bleed_n VDD   VDD    sg13_hv_pmos  w=0.5u l=0.5u ng=1  $ fast turn-on
+xmbd  slow   bleed_n VSS   VSS    sg13_hv_nmos  w=0.3u l=100u ng=1  $ weak: the sink fades over about 5 us
+xcbs  slow   VSS           cap_cmim      w=26u  l=26u          $ 1 pF
 
 * wire loads
 xcsn  SN     VSS    cparasitic  c=20f

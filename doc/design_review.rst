@@ -20,9 +20,9 @@ The table below lists the findings of the architecture review.
 +=====+========================================+==========+========================================+==========================================+
 | R1  | The loop holds SN, so the electrode    | high     | Electrode range restated (R_s 10 to    | ``wake`` bench at 1 nA (100 kOhm, 1 nF)  |
 |     | relaxes through (R_iso + R_s) C_dl. A  |          | 100 kOhm, C_dl 100 pF to 1 nF), hold   | and 50 nA (10 kOhm, 100 pF), settled     |
-|     | 2 nF, 1 kOhm electrode with -2 mV of   |          | switch of 1 kOhm from SN to VREF,      | value from a twin loop held in its       |
-|     | offset came within 1 mV only 190 us    |          | SETTLE[1:0] counts of 64 to 1280       | closed-loop operating point, at every    |
-|     | after hold release.                    |          | cycles before READY.                   | corner (row wake). The mismatch wake run |
+|     | 2 nF, 1 kOhm electrode with -2 mV of   |          | switch of 1 kOhm from SN to VREF,      | value from SN less I_in x R_iso, at      |
+|     | offset came within 1 mV only 190 us    |          | SETTLE[1:0] counts of 64 to 1280       | every corner: 24 to 27 us (row wake).    |
+|     | after hold release.                    |          | cycles before READY.                   | The mismatch wake run                    |
 |     |                                        |          |                                        | and the per-code settle run are not      |
 |     |                                        |          |                                        | built yet (pending).                     |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
@@ -67,16 +67,17 @@ short form with what was done.
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | id  | failing case                           | severity | fix                                    | test or run                              |
 +=====+========================================+==========+========================================+==========================================+
-| S1  | At 1 nA with the OTA offset below      | high     | A 100 nA sink on SN during the first   | Fixed. ``benches/blocks/pstat_settle.sp``|
-|     | VREF, the regulating NMOS turns off at |          | half of the settle count, on a sixth   | at tt_3v3_27, 1 nA, nominal electrode,   |
-|     | hold release and C_dl discharges only  |          | control line (bleed) from the          | offset forced to -1.5 mV and +1.5 mV:    |
-|     | by I_in, so the first frames read low. |          | sequencer, so the loop has the second  | first window -0.012% and -0.004% FS with |
-|     |                                        |          | half to recover.                       | the sink, -2.0% and +0.012% FS without.  |
+| S1  | At 1 nA with the OTA offset below      | high     | A sink of about 20 nA on SN during the | Fixed. ``benches/blocks/pstat_settle.sp``|
+|     | VREF, the regulating NMOS turns off at |          | first half of the settle count, on a   | at tt_3v3_27, 1 nA, nominal electrode,   |
+|     | hold release and C_dl discharges only  |          | sixth control line (bleed), fading out | offset forced to -1.5 mV and +1.5 mV:    |
+|     | by I_in, so the first frames read low. |          | over microseconds, so the loop has the | first window -0.006% and +0.004% FS with |
+|     |                                        |          | second half to recover.                | the sink, -2.0% and +0.012% FS without.  |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | S2  | The allowed OTA offset (1.5 mV at 3    | high     | Offset sum held under 1 mV; the wake   | Still open (``wake-offset-budget``). The |
-|     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from a   | wake bench takes the settled value from  |
-|     | 50 us wake limit at the largest        |          | closed-loop operating point.           | a twin loop. The OTA offset sigma is     |
-|     | electrode.                             |          |                                        | 0.47 mV, so the budget is not met.       |
+|     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from the | wake bench takes SN at the end, which    |
+|     | 50 us wake limit at the largest        |          | closed loop, not the record's end.     | the loop holds, less I_in x R_iso. The   |
+|     | electrode.                             |          |                                        | OTA offset sigma is 0.47 mV, so the      |
+|     |                                        |          |                                        | budget is not met.                       |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | S3  | With EN high at power-up, READY comes  | high     | After RST_N, hold stays on for one     | Fixed in ``rtl/seq.sv``: the count runs  |
 |     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at | in power-down with the clock gate open,  |

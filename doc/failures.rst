@@ -82,11 +82,18 @@ benches, on the schematic.
   A 2 uA sink on SN while hold is on was meant to keep Mn conducting through
   the handover. Mn (1/20) can carry only about 0.3 uA within the OTA's output
   range, so the OTA railed and SN jumped 40 mV at release. A 0.4 uA sink with a
-  4 kOhm hold switch still left the OTA at its clamp. The sink now draws
-  100 nA only during the first half of the settle count, on a sixth control
+  4 kOhm hold switch still left the OTA at its clamp. The sink now draws about
+  20 nA only during the first half of the settle count, on a sixth control
   line (bleed). With the OTA's offset forced to -1.5 mV at 1 nA on the nominal
-  electrode, the first window read -2.0% FS without it and -0.012% FS with it
+  electrode, the first window read -2.0% FS without it and -0.006% FS with it
   (``benches/blocks/pstat_settle.sp``, tt_3v3_27).
+
+2.10 Sink turn-off kicked the electrode
+  A 100 nA sink that stopped at once kicked the electrode by 1.7 mV at 1 nA
+  (100 kOhm, 1 nF), where the loop is slowest, 54 us after EN, which missed the
+  wake-up limit. The sink is now about 20 nA, and its switch's gate discharges
+  through a weak NMOS into 1 pF, so the current fades over microseconds (wake
+  24 to 27 us at every corner).
 
 3. Integrator and CDS
 =====================
@@ -147,12 +154,20 @@ benches, on the schematic.
   supply current. Beside the channel at ss_3v0_m40, the standard cells also
   stopped the operating point.
 
-4.7 Operating point of the wake bench
-  At ss_3v0_m40 the operating point of the two channels and the two reference
-  loops together failed in every gmin and source stepping, though each part
-  converged alone. Node hints on the reference loops' SN and electrode nodes
-  let it converge. At ff_3v6_85 it still takes ngspice's transient fallback,
-  which the sign-off run notes.
+4.7 Settled value of the wake bench
+  A twin loop, held in its settled state from the start, first gave the
+  settled electrode voltage. The operating point of the twins and the channels
+  together failed at ss_3v0_m40 and fell back to ngspice's transient solution
+  at ff_3v6_85, which left the 1 nF twin 160 mV from its settled value. The
+  bench now takes SN at the end of the record, which the loop holds within
+  microseconds, less I_in x R_iso from a replica resistor.
+
+4.10 Wake band measured in ngspice's control language
+  The first wake measure multiplied the error by a vector of ``time > t_en``
+  and took the last time outside the band with ``vecmax``. It printed 0 us at
+  every corner while the electrode moved 8.8 mV at hold release. The band is
+  now found by ``scripts/wake_band.py``, which has known-answer tests, and the
+  phase-margin search moved the same way to ``scripts/phase_margin.py``.
 
 4.8 Noise analysis traps
   ``.noise`` needs an AC value on its input source, ``meas`` does not read

@@ -20,8 +20,13 @@ vmn   INT    drain  0
 xmn   drain  gate   SN     VSS    sg13_hv_nmos  w=1u   l=20u  ng=1
 xriso SN     WE     VSS    rppd   w=1u    l=390u  b=0
 xmh   SN     hold   VREF   VSS    sg13_hv_nmos  w=2u   l=0.5u ng=1
-xmbl  sink   nbias  VSS    VSS    sg13_hv_nmos  w=0.4u l=8u   ng=1
-xmbs  SN     bleed  sink   VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1
+xmbl  sink   nbias  VSS    VSS    sg13_hv_nmos  w=0.3u l=30u  ng=1
+xmbs  SN     slow   sink   VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1
+xmbi1 bleed_n bleed VDD    VDD    sg13_hv_pmos  w=0.5u l=0.5u ng=1
+xmbi2 bleed_n bleed VSS    VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1
+xmbu  slow   bleed_n VDD   VDD    sg13_hv_pmos  w=0.5u l=0.5u ng=1
+xmbd  slow   bleed_n VSS   VSS    sg13_hv_nmos  w=0.3u l=100u ng=1
+xcbs  slow   VSS           cap_cmim      w=26u  l=26u
 xcsn  SN     VSS    cparasitic  c=20f
 xcwe  WE     VSS    cparasitic  c=50f
 .ends pstat_offset

@@ -37,13 +37,13 @@ Every figure below is from the schematic with the kit's devices and estimated wi
 | inl | 0.3 % FS | 0.038 % FS | ff_3v6_85 | schematic | sweep |
 | drift (85 C) | +/-100 pA | 2.8 pA | ff_3v6_85 | schematic | drift |
 | we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | -6.84 to -3.72 mV | tt_3v3_27, VREF 0.3 V | schematic | offset |
-| wake | 50 us | 0 us (WE never leaves the 1 mV band) | every corner | schematic | wake |
+| wake | 50 us | 24.2 to 27.4 us | ss_3v0_m40 | schematic | wake |
 | power_active (channel, both supplies) | 0.35 mW | 0.122 mW | tt_3v3_27 | schematic | frame |
 | power_down (channel, both supplies) | 100 nA | 2.4 nA | tt_3v3_27 | schematic | frame |
 | seq_power_active (sequencer, 1.2 V) | 5 uW | 0.83 uW | tt_3v3_27 | schematic | seqsupply |
 | seq_power_down (sequencer, 1.2 V) | 40 nA | 40.3 nA, unmet | tt_3v3_27 | schematic | seqsupply |
 | drift_stretch (85 C) | +/-20 pA | 2.8 pA | ff_3v6_85 | schematic | drift |
-| noise_stretch | 200 uV rms | 534 uV rms, unmet | tt_3v3_27 | schematic, estimate from .noise plus kT/C | noise |
+| noise_stretch | 200 uV rms | 533 uV rms, unmet | tt_3v3_27 | schematic, estimate from .noise plus kT/C | noise |
 | loop_stability | 45 deg | 64.6 deg | ss_3v0_m40, 50 nA | schematic | loop |
 | bias_startup | 10 us | 0.10 us | ss_3v0_m40 | schematic | startup |
 | model_agreement | +/-1 % FS | not built | | model | |
@@ -55,7 +55,7 @@ The frame bench sequences the channel with the sequencer's RTL in Icarus (d_cosi
 
 The offset row is judged over 30 fixed-seed mismatch samples at tt_3v3_27, at VREF 0.3 V and 0.6 V, as the mean less and plus three standard deviations. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. The sign-off run writes its table to `build/signoff/horpot/spec/table.md`.
 
-The wake figure comes from devices without mismatch. The OTA's offset sigma is 0.47 mV, so three sigma plus the systematic offset and I_in x R_hold can exceed the 1 mV that the handover allows at the largest electrode. The wake bench over the offset run's seeds is not run yet, and that case stands in `signoff/pending`.
+The wake bench runs the 1 nA channel on the largest electrode (100 kOhm, 1 nF) and the 50 nA channel on the smallest (10 kOhm, 100 pF), and takes the settled electrode voltage as SN at the end of the record, which the loop holds, less I_in x R_iso. Its figure comes from devices without mismatch. The OTA's offset sigma is 0.47 mV, so three sigma plus the systematic offset and I_in x R_hold can exceed the 1 mV that the handover allows at the largest electrode. The wake bench over the offset run's seeds is not run yet, and that case stands in `signoff/pending`.
 
 ### 2.2 Noise
 
@@ -102,7 +102,7 @@ The table below records the CPU time of the whole-channel runs on this machine.
 | run | simulated time | CPU |
 |---|---|---|
 | frame, channel with the RTL sequencer | 458.5 us | 72 s at tt_3v3_27 (about 0.16 s per simulated us) |
-| wake, two channels and two reference loops | 130 us | 56 to 86 s per corner |
+| wake, two channels on one sequencer | 130 us | about 60 s per corner |
 | seqsupply, standard cells at transistor level | 16 us | 167 s at tt_3v3_27 (about 10 s per simulated us) |
 | `make sim CORNER=ss_3v0_m40` | 458.5 us | 64 s of wall time |
 | `.ci/run` on a clean clone, 8 cores | | 3 min 17 s of wall time (10 min 32 s of CPU) |
