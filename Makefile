@@ -13,7 +13,7 @@ CONFIG  := signoff/horpot.toml
 
 RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
 
-.PHONY: all rtl sim sweep wake test unit signoff core drc lvs pex model-check flow datasheet clean check-corner
+.PHONY: all rtl sim sweep wake wake-mismatch test unit signoff core drc lvs pex model-check flow datasheet clean check-corner
 
 all: rtl
 
@@ -42,6 +42,10 @@ sim: check-corner rtl
 
 wake: check-corner rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim/wake-$(CORNER)
+
+# the wake bench over the offset run's 30 seeds, outside CI
+wake-mismatch: check-corner rtl
+	scripts/wake_mismatch $(CORNER) 30
 
 sweep: check-corner
 	@$(PYTHON) scripts/sweep_points.py "$(IIN)" > /dev/null

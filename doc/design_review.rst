@@ -22,9 +22,10 @@ The table below lists the findings of the architecture review.
 |     | relaxes through (R_iso + R_s) C_dl. A  |          | 100 kOhm, C_dl 100 pF to 1 nF), hold   | and 50 nA (10 kOhm, 100 pF), settled     |
 |     | 2 nF, 1 kOhm electrode with -2 mV of   |          | switch of 1 kOhm from SN to VREF,      | value from SN less I_in x R_iso, at      |
 |     | offset came within 1 mV only 190 us    |          | SETTLE[1:0] counts of 64 to 1280       | every corner: 24 to 27 us (row wake).    |
-|     | after hold release.                    |          | cycles before READY.                   | The mismatch wake run                    |
-|     |                                        |          |                                        | and the per-code settle run are not      |
-|     |                                        |          |                                        | built yet (pending).                     |
+|     | after hold release.                    |          | cycles before READY.                   | ``make wake-mismatch``, 30 seeds: 27 and |
+|     |                                        |          |                                        | 28 within 50 us at ss_3v0_m40 and        |
+|     |                                        |          |                                        | ff_3v6_85 (see S2). The per-code settle  |
+|     |                                        |          |                                        | run is not built yet (pending).          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | R2  | Power-down current on the 1.2 V supply | high     | Latch clock gate at the CLK input,     | ``frame`` prints i_pd_vdd_na and         |
 |     | with CLK running: synchroniser flops   |          | enabled by EN and held on until the    | i_pd_dig_na apart from a transient with  |

@@ -55,7 +55,7 @@ The frame bench sequences the channel with the sequencer's RTL in Icarus (d_cosi
 
 The offset row is judged over 30 fixed-seed mismatch samples at tt_3v3_27, at VREF 0.3 V and 0.6 V, as the mean less and plus three standard deviations. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. The sign-off run writes its table to `build/signoff/horpot/spec/table.md`.
 
-The wake bench runs the 1 nA channel on the largest electrode (100 kOhm, 1 nF) and the 50 nA channel on the smallest (10 kOhm, 100 pF), and takes the settled electrode voltage as SN at the end of the record, which the loop holds, less I_in x R_iso. Its figure comes from devices without mismatch. The OTA's offset sigma is 0.47 mV, so three sigma plus the systematic offset and I_in x R_hold can exceed the 1 mV that the handover allows at the largest electrode. The wake bench over the offset run's seeds is not run yet, and that case stands in `signoff/pending`.
+The wake bench runs the 1 nA channel on the largest electrode (100 kOhm, 1 nF) and the 50 nA channel on the smallest (10 kOhm, 100 pF), and takes the settled electrode voltage as SN at the end of the record, which the loop holds, less I_in x R_iso. Its figure comes from devices without mismatch. The OTA's offset sigma is 0.47 mV, so three sigma plus the systematic offset and I_in x R_hold can exceed the 1 mV that the handover allows at the largest electrode. Outside CI, `make wake-mismatch` runs the wake bench over the offset run's 30 seeds: 27 of 30 were within 50 us at ss_3v0_m40 and 28 of 30 at ff_3v6_85, and every miss was the 1 nA channel on the largest electrode. That case stands in `signoff/pending`.
 
 ### 2.2 Noise
 
@@ -91,7 +91,7 @@ make sim      # one frame of the whole channel at tt_3v3_27 (CORNER=ss_3v0_m40 f
 make test     # builds the sequencer from source, runs the unit tests and the sign-off run
 ```
 
-Other targets are `make sweep IIN=0:5n:50n`, `make wake` and `make rtl`. The targets `make core drc lvs pex`, `make model-check`, `make flow` and `make datasheet` are not built yet and stop with a message.
+Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make wake-mismatch` (30 seeds, outside CI) and `make rtl`. The targets `make core drc lvs pex`, `make model-check`, `make flow` and `make datasheet` are not built yet and stop with a message.
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The tools yosys, ngspice, iverilog and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
 
