@@ -10,9 +10,10 @@ falls through unity, and the phase is unwrapped from the lowest frequency.
 """
 
 import math
-import os
 import sys
 from pathlib import Path
+
+import run_folder
 
 MIN_POINTS = 5
 
@@ -84,24 +85,12 @@ def margin(points):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if len(argv) > 2 or not str(folder) or not folder.is_dir():
-        print("usage: phase_margin.py FOLDER (or SIGNOFF_DIR set to the run folder)", file=sys.stderr)
-        return 2
-    files = sorted(folder.glob("loop_*.txt"))
-    if not files:
-        print(f"error: no loop_*.txt in {folder}", file=sys.stderr)
-        return 1
-    try:
-        results = [(path.stem, *margin(read_loop(path))) for path in files]
-    except LoopError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, frequency, phase_margin in results:
-        print(f"electrode {name[len('loop_'):]}")
+    code, results = run_folder.measure_each(argv, "loop_", lambda path: margin(read_loop(path)), LoopError)
+    for name, (frequency, phase_margin) in results:
+        print(f"electrode {name}")
         print(f"ugf_hz = {frequency:.6g}")
         print(f"pm_deg = {phase_margin:.6g}")
-    return 0
+    return code
 
 
 if __name__ == "__main__":

@@ -12,9 +12,10 @@ and settled = 0.
 """
 
 import math
-import os
 import sys
 from pathlib import Path
+
+import run_folder
 
 BAND_V = 1e-3
 MIN_POINTS = 5
@@ -75,24 +76,12 @@ def wake_time(rows):
 
 
 def main(argv):
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if len(argv) > 2 or not str(folder) or not folder.is_dir():
-        print("usage: wake_band.py FOLDER (or SIGNOFF_DIR set to the run folder)", file=sys.stderr)
-        return 2
-    files = sorted(folder.glob("wake_*.txt"))
-    if not files:
-        print(f"error: no wake_*.txt in {folder}", file=sys.stderr)
-        return 1
-    try:
-        results = [(path.stem, *wake_time(read_record(path))) for path in files]
-    except WakeError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, seconds, settled in results:
-        print(f"electrode {name[len('wake_'):]}")
+    code, results = run_folder.measure_each(argv, "wake_", lambda path: wake_time(read_record(path)), WakeError)
+    for name, (seconds, settled) in results:
+        print(f"electrode {name}")
         print(f"t_us = {seconds * 1e6:.6g}")
         print(f"settled = {int(settled)}")
-    return 0
+    return code
 
 
 if __name__ == "__main__":

@@ -23,3 +23,14 @@ def figures(result):
     assert result.returncode == 0, result.stderr
     pairs = (line.split(" = ") for line in result.stdout.splitlines())
     return {name: float(value) for name, value in pairs}
+
+
+def all_values(result):
+    """{name: [every value printed under it]}, for scripts that print one set a file."""
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return found

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from scriptrun import figures, run_script
+from scriptrun import all_values, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "phase_margin.py"
@@ -18,16 +18,6 @@ CASES = ROOT / "tests" / "cases"
 
 def run(*args, signoff_dir=None):
     return run_script(SCRIPT, *args, signoff_dir=signoff_dir)
-
-
-def all_values(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values.setdefault(name, []).append(float(value))
-    return values
 
 
 def write_loop(path, gain, start=1e2, stop=1e9, per_decade=40):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from scriptrun import run_script
+from scriptrun import all_values as values, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "wake_band.py"
@@ -22,16 +22,6 @@ TAU_S = 10e-6
 
 def run(*args, signoff_dir=None):
     return run_script(SCRIPT, *args, signoff_dir=signoff_dir)
-
-
-def values(result):
-    assert result.returncode == 0, result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found.setdefault(name, []).append(float(value))
-    return found
 
 
 def write_record(path, error, stop=100e-6, step=0.05e-6):
