@@ -105,7 +105,7 @@ The table below records the CPU time of the whole-channel runs on this machine.
 | wake, two channels on one sequencer | 130 us | about 60 s per corner |
 | seqsupply, standard cells at transistor level | 16 us | 167 s at tt_3v3_27 (about 10 s per simulated us) |
 | `make sim CORNER=ss_3v0_m40` | 458.5 us | 64 s of wall time |
-| `.ci/run` on a clean clone, 8 cores | | 3 min 32 s of wall time (10 min 43 s of CPU) |
+| `.ci/run` on a clean clone, 8 cores | | 2 min 55 s to 3 min 32 s of wall time over the last two runs (9 to 11 min of CPU) |
 
 The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner.
 
