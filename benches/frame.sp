@@ -27,15 +27,15 @@ vrstn  rstn_src  0  pwl(0 0 0.1u 0 0.105u {vdd_dig} 0.3u {vdd_dig} 0.305u 0 1u 0
 rrstn  rstn_src  rst_n 1k
 ven    en_src    0  pwl(0 0 171.2u 0 171.205u {vdd_dig})
 ren    en_src    en    1k
+
+* SETTLE[1:0] = 1 (160 cycles), the code of the nominal electrode, so the
+* first settle count after reset runs up to 162 us and EN rises after it.
 vset0  set0_src  0  {vdd_dig}
 rset1  settle1   0  1k
 rset0  set0_src  settle0  1k
 cpins  clk       0  10f
 crstn  rst_n     0  10f
 cen    en        0  10f
-
-* SETTLE[1:0] = 1 (160 cycles), the code of the nominal electrode, so the
-* first settle count after reset runs up to 162 us and EN rises after it.
 
 * ==============================================================================
 * Sequencer

@@ -10,7 +10,6 @@
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .option method=gear maxord=2 reltol=1e-4
 
-
 * ==============================================================================
 * Supplies and bench pins
 * ==============================================================================

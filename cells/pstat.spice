@@ -18,7 +18,7 @@ xriso SN     WE     VSS    rppd   w=1u    l=390u  b=0                $ 100 kOhm
 xmh   SN     hold   VREF   VSS    sg13_hv_nmos  w=2u   l=0.5u ng=1  $ about 1 kOhm at VDD 3.0 V and VREF 0.6 V
 
 * settling sink
-* While the electrode settles, about 30 nA from SN keeps Mn conducting, so C_dl
+* While the electrode settles, about 20 nA from SN keeps Mn conducting, so C_dl
 * relaxes through the loop even when the OTA's offset puts SN's target below
 * the level that hold left. The sink's switch turns off over microseconds,
 * because a sudden stop kicked the electrode by 1.7 mV at 1 nA, where the loop
