@@ -47,6 +47,15 @@ wake: check-corner rtl
 wake-mismatch: check-corner rtl
 	scripts/wake_mismatch $(CORNER) 30
 
+# the first frame against the tenth for each settle code, outside CI
+settle-count: check-corner rtl
+	scripts/settle_count $(CORNER)
+
+# the short benches at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings:
+	scripts/crossings
+
 sweep: check-corner
 	@$(PYTHON) scripts/sweep_points.py "$(IIN)" > /dev/null
 	signoff sim $(CONFIG) sweep --corner $(CORNER) --out build/sim/sweep-$(CORNER) \
@@ -66,8 +75,14 @@ signoff: rtl
 # ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
-core drc lvs pex:
-	@echo "error: the drawn core (make core drc lvs pex) is not built yet; see signoff/pending"; exit 1
+core: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	mkdir -p build/gds
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/core.py $@
+
+drc lvs pex: build/gds/core.gds
+	signoff run signoff/core.toml --only $@ -j 2
 
 model-check:
 	@echo "error: the real-number model (make model-check) is not built yet; see signoff/pending"; exit 1

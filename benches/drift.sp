@@ -75,7 +75,7 @@ cout1   vout1     0       5p
 
 .control
 save v(vout0) v(vout1)
-tran 0.1u 105u 0 0.5u
+tran 0.1u 108.2u 0 0.5u
 
 * slopes inside the window, clear of the clamp and sample steps
 * Each output is taken relative to its start, because meas keeps only seven
@@ -92,6 +92,15 @@ let slope0_uv_per_us = (dv0_end - dv0_start)*1e6/89
 let slope50_uv_per_us = (dv1_end - dv1_start)*1e6/89
 let drift_pa = slope0_uv_per_us/slope50_uv_per_us * iscale_cs*1e12
 print drift_pa slope0_uv_per_us slope50_uv_per_us
+
+* whole window at zero input, clamp release to the held sample
+meas tran v0_top  find v(vout0) at=5.6u
+meas tran v0_held find v(vout0) at=108u
+meas tran v1_top  find v(vout1) at=5.6u
+meas tran v1_held find v(vout1) at=108u
+let window_zero_mv = (v0_top - v0_held)*1e3
+let window_zero_pa = (v0_top - v0_held)/(v1_top - v1_held) * iscale_cs*1e12
+print window_zero_mv window_zero_pa
 .endc
 
 .end

@@ -5,43 +5,47 @@
 * Potentiostat phase margin at the four electrode corners
 * ==============================================================================
 
+.include cells/core.spice
 .include cells/pstat.spice
 
 .param vdd=3.3 vdd_dig=1.2 vref=0.5 iin=50n
 .param rs=10k cdl=100p
 
-* The loop closes inside pstat, so it is opened in a second, DC-identical copy
-* by grounding Mn's gate for AC. A 1 A test current into SN of each copy gives
-* the closed and opened impedance, and T = Z_open / Z_closed - 1 (Blackman).
+* The loop closes inside the core, so it is opened in a second, DC-identical
+* copy by grounding Mn's gate for AC. A 1 A test current into SN of each copy
+* gives the closed and opened impedance, and T = Z_open / Z_closed - 1
+* (Blackman). The reset switch holds INT at VDD in both copies.
 
 * supplies and controls
 vdd    vdd    0    {vdd}
 ven    en     0    {vdd}
 vhold  hold   0    0
 vref   vr     0    {vref}
+vrst   rstb   0    0
+vsmp   smp    0    {vdd}
+vsmpb  smpb   0    0
+vclmp  clamp  0    {vdd}
 
 * closed loop
 xb1    vdd    0    en     nb1    pb1    vc1    bias
-vint1  is1    0    {vdd-0.6}
-rint1  is1    int1 100
-xp1    vdd    0    en     hold   0      nb1    vr     we1    int1   pstat
+xc1    vdd    0    en     hold   0      rstb   smp    smpb   clamp  nb1    pb1    vc1    vr     we1    vout1  core
+cout1  vout1  0    5p
 rs1    we1    dl1  {rs}
 cdl1   dl1    0    {cdl}
 iin1   dl1    0    {iin}
-itest1 0      xp1.sn  dc 0  ac 1
+itest1 0      xc1.xpstat.sn  dc 0  ac 1
 
 * opened loop
 xb2    vdd    0    en     nb2    pb2    vc2    bias
-vint2  is2    0    {vdd-0.6}
-rint2  is2    int2 100
-xp2    vdd    0    en     hold   0      nb2    vr     we2    int2   pstat
+xc2    vdd    0    en     hold   0      rstb   smp    smpb   clamp  nb2    pb2    vc2    vr     we2    vout2  core
+cout2  vout2  0    5p
 rs2    we2    dl2  {rs}
 cdl2   dl2    0    {cdl}
 iin2   dl2    0    {iin}
-itest2 0      xp2.sn  dc 0  ac 1
-cgate2 xp2.gate  0    1
+itest2 0      xc2.xpstat.sn  dc 0  ac 1
+cgate2 xc2.xpstat.gate  0    1
 
-.save v(xp1.sn) v(xp2.sn)
+.save v(xc1.xpstat.sn) v(xc2.xpstat.sn)
 
 .control
 * loop gain of each electrode, read by scripts/phase_margin.py
@@ -51,7 +55,7 @@ foreach rval 10k 100k
     alterparam cdl=$cval
     reset
     ac dec 40 0.1 1g
-    let loop_gain = v(xp2.sn)/v(xp1.sn) - 1
+    let loop_gain = v(xc2.xpstat.sn)/v(xc1.xpstat.sn) - 1
     wrdata loop_{$rval}_{$cval}.txt loop_gain
     destroy all
   end

@@ -6,6 +6,7 @@
 * ==============================================================================
 
 .include cells/pstat.spice
+.include cells/ota.spice
 .include cells/core.spice
 
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
@@ -14,6 +15,8 @@
 * ------------------------------------------------------------------------------
 * Potentiostat loop, INT held, hold switch open
 * ------------------------------------------------------------------------------
+* The loop runs as the potentiostat's schematic, so that the electrode share
+* can be named device by device. The drawn core below takes the rest.
 vdd    vdd    0      {vdd}
 ven    en     0      {vdd}
 vhold  hold   0      0
@@ -87,7 +90,10 @@ echo "c_dl = $&c_dl"      >> noise_terms.txt
 noise v(dl) vref dec 50 1 100meg 1
 setplot previous
 let s_loop      = onoise_spectrum^2
-let s_electrode = onoise_n.xpstat.xriso.nr1^2 + onoise_rs^2
+let s_electrode = onoise_rs^2
+foreach segment 1 2 3 4 5 6 7 8 9 10
+  let s_electrode = s_electrode + onoise_n.xpstat.xriso{$segment}.nr1^2
+end
 wrdata noise_loop.txt      s_loop
 wrdata noise_electrode.txt s_electrode
 alter vref acmag=0

@@ -5,21 +5,26 @@
 * Working electrode minus VREF at 50 nA, nominal electrode
 * ==============================================================================
 
+.include cells/core.spice
 .include cells/pstat.spice
 
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 
 * supplies and controls
+* The reset switch holds INT at VDD, so Mn's drain sits where a frame starts.
 vdd    vdd    0    {vdd}
 ven    en     0    {vdd}
-vhold  hold   0    0
 vref   vr     0    {vref}
+vhold  hold   0    0
+vrst   rstb   0    0
+vsmp   smp    0    {vdd}
+vsmpb  smpb   0    0
+vclmp  clamp  0    {vdd}
 
 * channel
 xbias  vdd    0    en     nbias  pbias  vclamp bias
-vint   intsrc 0    {vdd-0.6}
-rint   intsrc int  100
-xpstat vdd    0    en     hold   0      nbias  vr     we     int    pstat
+xcore  vdd    0    en     hold   0      rstb   smp    smpb   clamp  nbias  pbias  vclamp vr     we     vout   core
+cout   vout   0    5p
 
 * nominal electrode
 rs     we     dl   20k
@@ -29,7 +34,8 @@ iin    dl     0    50n
 .control
 op
 let we_mv = 1000*(v(we) - v(vr))
-print we_mv
+let sn_mv = 1000*(v(xcore.xpstat.sn) - v(vr))
+print we_mv sn_mv
 .endc
 
 .end

@@ -48,13 +48,22 @@ let enable_half = vdd_end/2
 meas tran t_enable when v(en_a)=$&enable_half rise=1
 meas tran i_settled avg i(vunit) from=35u to=40u
 
-* A reference that never starts leaves only leakage, whose noise would still
-* cross 90% of itself, so the threshold is made unreachable below 0.1 uA.
-let threshold = 0.9*i_settled
+* The reference overshoots, so its start-up ends at the last entry into a band
+* of 10% around the settled current, from either side. A reference that never
+* starts leaves only leakage, so below 0.1 uA the whole record after enable is
+* printed, a lower bound of its start-up time.
+let deviation = abs(i(vunit) - i_settled)
+let band = 0.1*i_settled
 if i_settled < 1e-7
-  let threshold = 1
+  let t_ready = 40u
+else
+  meas tran t_ready when deviation=$&band cross=last
 end
-meas tran t_ready when i(vunit)=$&threshold cross=last
+
+* peak against the settled current
+meas tran i_peak max i(vunit) from=$&t_enable to=40u
+let overshoot = i_peak/i_settled
+print overshoot
 
 let t_us = (t_ready - t_enable)*1e6
 print t_us

@@ -6,9 +6,8 @@
 
 .include cells/core.spice
 .include cells/pstat.spice
-.include cells/channel.spice
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
-.option method=gear maxord=2 reltol=1e-4
+.option method=gear maxord=2 reltol=1e-4 itl1=1000
 
 * ==============================================================================
 * Supplies and bench pins
@@ -65,47 +64,90 @@ rrst_d   rst_y   rst_d   2k
 rclamp_d clamp_y clamp_d 2k
 rsmp_d   smp_y   smp_d   2k
 
-* replica of R_iso for its value at the corner
+* replica of R_iso's ten segments for its value at the corner
 vrep       rep       0  0.1
-xrep       rep       0  0  rppd  w=1u l=390u b=0
+xrep1     rep   rep1  0  rppd  w=1u l=39u b=0
+xrep2     rep1  rep2  0  rppd  w=1u l=39u b=0
+xrep3     rep2  rep3  0  rppd  w=1u l=39u b=0
+xrep4     rep3  rep4  0  rppd  w=1u l=39u b=0
+xrep5     rep4  rep5  0  rppd  w=1u l=39u b=0
+xrep6     rep5  rep6  0  rppd  w=1u l=39u b=0
+xrep7     rep6  rep7  0  rppd  w=1u l=39u b=0
+xrep8     rep7  rep8  0  rppd  w=1u l=39u b=0
+xrep9     rep8  rep9  0  rppd  w=1u l=39u b=0
+xrep10    rep9  0     0  rppd  w=1u l=39u b=0
 
 * ==============================================================================
 * Channels
 * ==============================================================================
-* The loop holds SN at its target within microseconds, while C_dl relaxes for
-* up to 1.2 ms. The settled electrode voltage is therefore SN at the end of the
-* record less I_in x R_iso, with R_iso taken from a replica, and not the end of
-* the record itself.
+* Each channel's blocks stand at the top level, as in cells/channel.spice, so
+* that SN inside the core can be probed on the schematic and on the extracted
+* layout alike. The loop holds SN at its target within microseconds, while
+* C_dl relaxes for up to 1.2 ms. The settled electrode voltage is therefore SN
+* at the end of the record less I_in x R_iso, with R_iso taken from a replica,
+* and not the end of the record itself.
 .param rs_low=100k cdl_low=1n   iin_low=1n
 .param rs_high=10k cdl_high=100p iin_high=50n
 .csparam iin_low_cs={iin_low}
 .csparam iin_high_cs={iin_high}
 
-xch_low    vdd vdd_dig 0 vref we_low vout_low en_d hold_d bleed_d rst_d clamp_d smp_d channel
+xls_en_low    vdd vdd_dig 0 en_d    en_ls_low    en_lsb_low    lshv
+xls_hold_low  vdd vdd_dig 0 hold_d  hold_ls_low  hold_lsb_low  lshv
+xls_bleed_low vdd vdd_dig 0 bleed_d bleed_ls_low bleed_lsb_low lshv
+xls_rst_low   vdd vdd_dig 0 rst_d   rst_ls_low   rst_lsb_low   lshv
+xls_clamp_low vdd vdd_dig 0 clamp_d clamp_ls_low clamp_lsb_low lshv
+xls_smp_low   vdd vdd_dig 0 smp_d   smp_ls_low   smp_lsb_low   lshv
+xguard_low    vdd vdd_dig 0 en_ls_low hold_ls_low bleed_ls_low rst_ls_low clamp_ls_low smp_ls_low
++             en_a_low hold_low bleed_low rstb_low clamp_low smp_low smpb_low       guard
+xbias_low     vdd 0 en_a_low nbias_low pbias_low vclamp_low                        bias
+xcore_low     vdd 0 en_a_low hold_low bleed_low rstb_low smp_low smpb_low clamp_low
++             nbias_low pbias_low vclamp_low vref we_low vout_low                core
 rs_low     we_low cdl_low {rs_low}
 cdl_low    cdl_low 0 {cdl_low}
 iin_low    cdl_low 0 {iin_low}
 cout_low   vout_low 0 5p
 
-xch_high   vdd vdd_dig 0 vref we_high vout_high en_d hold_d bleed_d rst_d clamp_d smp_d channel
+xls_en_high    vdd vdd_dig 0 en_d    en_ls_high    en_lsb_high    lshv
+xls_hold_high  vdd vdd_dig 0 hold_d  hold_ls_high  hold_lsb_high  lshv
+xls_bleed_high vdd vdd_dig 0 bleed_d bleed_ls_high bleed_lsb_high lshv
+xls_rst_high   vdd vdd_dig 0 rst_d   rst_ls_high   rst_lsb_high   lshv
+xls_clamp_high vdd vdd_dig 0 clamp_d clamp_ls_high clamp_lsb_high lshv
+xls_smp_high   vdd vdd_dig 0 smp_d   smp_ls_high   smp_lsb_high   lshv
+xguard_high    vdd vdd_dig 0 en_ls_high hold_ls_high bleed_ls_high rst_ls_high clamp_ls_high smp_ls_high
++              en_a_high hold_high bleed_high rstb_high clamp_high smp_high smpb_high       guard
+xbias_high     vdd 0 en_a_high nbias_high pbias_high vclamp_high                        bias
+xcore_high     vdd 0 en_a_high hold_high bleed_high rstb_high smp_high smpb_high clamp_high
++              nbias_high pbias_high vclamp_high vref we_high vout_high                core
 rs_high    we_high cdl_high {rs_high}
 cdl_high   cdl_high 0 {cdl_high}
 iin_high   cdl_high 0 {iin_high}
 cout_high  vout_high 0 5p
 
+* Power-down holds each electrode at VREF less I_in (R_iso + R_s). The
+* operating point of both channels failed for a few mismatch samples and fell
+* back to ngspice's transient solution, which left a 1 nF electrode 150 mV
+* short. The electrodes get that value as a starting guess, and the DC solver
+* more iterations.
+.nodeset v(cdl_low)={vref - iin_low*(rs_low + 100k)} v(cdl_high)={vref - iin_high*(rs_high + 100k)}
+
 .control
-save v(en) v(we_low) v(we_high) v(xch_low.xcore.xpstat.sn) v(xch_high.xcore.xpstat.sn) v(xch_low.hold_ls) i(vrep)
-tran 100n 130.2u
+save v(en) v(we_low) v(we_high) v(xcore_low.xpstat.sn) v(xcore_high.xpstat.sn) v(hold_ls_low) v(bleed_low) i(vrep)
+tran 100n 170.2u
 
 meas tran t_en when v(en)=0.6 rise=1
-meas tran t_release when v(xch_low.hold_ls)=1.5 fall=1
+meas tran t_release when v(hold_ls_low)=1.5 fall=1
 let release_us = (t_release - t_en) * 1e6
 print release_us
 
+* The record runs on for at least 30 us after the settling sink has faded.
+meas tran t_bleed_off when v(bleed_low)=1.5 fall=1
+let sink_off_us = (t_bleed_off - t_en) * 1e6
+print sink_off_us
+
 * settled electrode voltages
-meas tran i_rep find i(vrep) at=130u
-meas tran sn_low_end find v(xch_low.xcore.xpstat.sn) at=130u
-meas tran sn_high_end find v(xch_high.xcore.xpstat.sn) at=130u
+meas tran i_rep find i(vrep) at=170u
+meas tran sn_low_end find v(xcore_low.xpstat.sn) at=170u
+meas tran sn_high_end find v(xcore_high.xpstat.sn) at=170u
 let r_iso = -0.1 / i_rep
 let settled_low = sn_low_end - iin_low_cs * r_iso
 let settled_high = sn_high_end - iin_high_cs * r_iso

@@ -15,6 +15,11 @@ xmn2  y     in_b  VSS      VSS      sg13_hv_nmos  w=8u    l=0.5u  ng=2  $ as xmn
 xmp1  x     y     VDD      VDD      sg13_hv_pmos  w=0.5u  l=2u    $ weak, ratioed against the NMOS
 xmp2  y     x     VDD      VDD      sg13_hv_pmos  w=0.5u  l=2u    $ as xmp1
 
+* With VDD_DIG absent both inputs are low. Weak cross-coupled NMOS keep the
+* low node driven, so neither node floats and the buffers draw no crowbar.
+xmk1  x     y     VSS      VSS      sg13_hv_nmos  w=0.3u  l=2u    $ weak against the input pair
+xmk2  y     x     VSS      VSS      sg13_hv_nmos  w=0.3u  l=2u    $ as xmk1
+
 * output buffers
 xmp3  out   x     VDD      VDD      sg13_hv_pmos  w=3u    l=0.5u  $ 100 fF in a few ns
 xmn3  out   x     VSS      VSS      sg13_hv_nmos  w=1.5u  l=0.5u  $ balanced edges

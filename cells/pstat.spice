@@ -12,7 +12,16 @@ xmn   INT    gate   SN     VSS    sg13_hv_nmos  w=1u   l=20u  ng=1  $ long: low 
 * electrode isolation
 * The OTA senses SN, not WE. R_iso with the electrode's C_dl gives the zero
 * that holds the loop stable at 1 nA.
-xriso SN     WE     VSS    rppd   w=1u    l=390u  b=0                $ 100 kOhm
+xriso1  SN     iso1   VSS    rppd   w=1u    l=39u   b=0                $ ten 10 kOhm segments, 100 kOhm
+xriso2  iso1   iso2   VSS    rppd   w=1u    l=39u   b=0
+xriso3  iso2   iso3   VSS    rppd   w=1u    l=39u   b=0
+xriso4  iso3   iso4   VSS    rppd   w=1u    l=39u   b=0
+xriso5  iso4   iso5   VSS    rppd   w=1u    l=39u   b=0
+xriso6  iso5   iso6   VSS    rppd   w=1u    l=39u   b=0
+xriso7  iso6   iso7   VSS    rppd   w=1u    l=39u   b=0
+xriso8  iso7   iso8   VSS    rppd   w=1u    l=39u   b=0
+xriso9  iso8   iso9   VSS    rppd   w=1u    l=39u   b=0
+xriso10 iso9   WE     VSS    rppd   w=1u    l=39u   b=0
 
 * hold switch
 xmh   SN     hold   VREF   VSS    sg13_hv_nmos  w=2u   l=0.5u ng=1  $ about 1 kOhm at VDD 3.0 V and VREF 0.6 V
@@ -30,9 +39,5 @@ xmbi2 bleed_n bleed VSS    VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1  $ inverter
 xmbu  slow   bleed_n VDD   VDD    sg13_hv_pmos  w=0.5u l=0.5u ng=1  $ fast turn-on
 xmbd  slow   bleed_n VSS   VSS    sg13_hv_nmos  w=0.3u l=100u ng=1  $ weak: the sink fades over about 5 us
 xcbs  slow   VSS           cap_cmim      w=26u  l=26u          $ 1 pF
-
-* wire loads
-xcsn  SN     VSS    cparasitic  c=20f
-xcwe  WE     VSS    cparasitic  c=50f
 
 .ends pstat

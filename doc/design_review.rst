@@ -88,3 +88,37 @@ short form with what was done.
 |     |                                        |          |                                        | SETTLE 1): first swing 1.20114 V against |
 |     |                                        |          |                                        | 1.20107 V from a settled start.          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+
+1.3 Review of the first transistor cut
+--------------------------------------
+
+The first cut's cells, benches and sequencer were read again against the
+specification, and the figures in doubt were rerun. No locked row failed. The
+table below lists its findings with the fix and the row or run that covers
+each.
+
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| id  | failing case                           | severity | fix                                    | test or run                              |
++=====+========================================+==========+========================================+==========================================+
+| L1  | Mn's transconductance follows the      | medium   | Three attempts failed (standing        | Project row ``loop_low_current`` at 10   |
+|     | input, so the loop margin falls below  |          | current returned into INT, a larger    | pA and 100 pA over the electrode box,    |
+|     | 45 degrees under about 0.2 nA on the   |          | R_iso, and the standing current with a | listed in ``signoff/pending``. The loop  |
+|     | smallest electrode (16 degrees at      |          | release kick on INT; see the design    | is stated stable from 0.2 nA.            |
+|     | 10 pA).                                |          | failures, 2.13). Not fixed.            |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| L2  | The drift row takes the leakage slope  | medium   | Leakage slope kept as the drift        | Project row ``window_zero`` on the       |
+|     | alone, while the whole window at zero  |          | figure. Half-size dummy switches on A  | ``drift`` bench at 85 C, every corner.   |
+|     | input read about -143 pA, mostly the   |          | take back the sample switch's channel  |                                          |
+|     | sample switch's charge.                |          | charge.                                |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| L3  | The wake record ended while the        | low      | Record to 170 us, more than 40 us      | Row ``wake``; the bench prints           |
+|     | settling sink still faded.             |          | after the sink's line falls.           | sink_off_us. ``make wake-mismatch``      |
+|     |                                        |          |                                        | repeated over 30 seeds.                  |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| L4  | The start-up figure ignored a fivefold | low      | Entry into a band of 10% from either   | Row ``bias_startup``; the bench prints   |
+|     | overshoot.                             |          | side. The overshoot upsets no block,   | the overshoot.                           |
+|     |                                        |          | so the kick is unchanged.              |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| L5  | Figures in the README and the pending  | low      | Each figure is copied from the run     | README, ``signoff/pending`` and doc/     |
+|     | list differed from the benches.        |          | that the document names.               | name the run of every figure.            |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+

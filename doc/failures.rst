@@ -95,6 +95,44 @@ benches, on the schematic.
   through a weak NMOS into 1 pF, so the current fades over microseconds (wake
   24 to 27 us at every corner).
 
+2.11 Offset spread against the wake handover
+  With four pair units a side the OTA's offset sigma was 0.513 mV over 30
+  samples, so three seeds of the wake run missed 50 us at 1 nA on the largest
+  electrode. Six units a side bring the pair's share to 0.344 mV. Loads of 4/32
+  for a lower transconductance starved the pair at VREF 0.3 V (samples at
+  -57 mV). Loads of 9/24 at the old W/L cut their share only from 0.22 to
+  0.15 mV, and their larger gate capacitance put the mirror pole near 4 MHz,
+  which cost 5 degrees at 50 nA. The loads stay at 6/16, drawn in two fingers.
+
+2.12 Second stage against systematic offset
+  The second-stage NMOS of 8/2 ran at a fifth of the loads' current density, so
+  its gate, and with it n1, sat below nd and set a systematic offset of -0.2 to
+  -0.37 mV, which pushed the worst mismatch samples past the handover's 1 mV. A
+  2/2 device cut it to -0.08 mV at 51.7 degrees, and the 3/2 device that stays
+  gives -0.12 to -0.19 mV at 53.4 degrees (``loop`` and ``offset`` benches,
+  schematic). Eight pair units a side gave a sigma of 0.365 mV but only 47.1
+  degrees, too little ahead of extraction.
+
+2.13 Loop margin below 0.2 nA, three attempts
+  Mn's transconductance follows the input, so below 0.2 nA the crossover falls
+  under the zero of (R_iso + R_s) C_dl (16 degrees at 10 pA, 36 to 41 degrees
+  at 100 pA on the smallest electrode). Three fixes were tried on the schematic
+  and none was kept, so the loop is stated stable from 0.2 nA.
+
+  * A standing current of about 0.5 nA taken from SN and returned into INT by
+    matched mirrors gave 68 to 73 degrees at 10 pA, but INT is reset to VDD,
+    so the return PMOS had no headroom at zero input and the drift read 510 to
+    590 pA at 85 C.
+  * R_iso of 200 kOhm gave only 27 degrees at 10 pA, and the 50 nA margin fell
+    to 39.9 degrees with the electrode offset at -11.5 mV.
+  * The same standing current with a 0.24 pF kick that pushes INT 0.2 V below
+    VDD at reset release, before the clamp opens, held drift at 6 to 8 pA and
+    the margin at 68 to 74 degrees at 10 pA. Over eight mismatch seeds at
+    ff_3v6_85 the drift spread to plus and minus 230 pA, because the 8 um2
+    mirrors mismatch by about 15%. Mirrors of 60 um2 for 0.3 nA took 300 us at
+    tt and more than 600 us at ss to start, so the first frames after a short
+    settle count would carry up to 0.2 nA of error.
+
 3. Integrator and CDS
 =====================
 
@@ -111,6 +149,12 @@ benches, on the schematic.
 3.3 Reset PMOS larger than needed
   A 1/0.5 reset PMOS reset INT in 130 ns, with more channel charge and leakage
   than needed. A 0.5/0.5 device still resets in 195 to 313 ns.
+
+3.4 Charge step of the sample switch
+  The whole window at zero input read -3.2 to -4.1 mV, or -111 to -149 pA as an
+  input current at 85 C, mostly the channel charge that the sample switch left
+  on A. Half-size dummy switches on A, driven in antiphase, bring it to +28 to
+  +38 pA (``drift`` bench, window_zero_pa, schematic).
 
 4. Benches and simulation
 =========================
@@ -162,13 +206,6 @@ benches, on the schematic.
   bench now takes SN at the end of the record, which the loop holds within
   microseconds, less I_in x R_iso from a replica resistor.
 
-4.10 Wake band measured in ngspice's control language
-  The first wake measure multiplied the error by a vector of ``time > t_en``
-  and took the last time outside the band with ``vecmax``. It printed 0 us at
-  every corner while the electrode moved 8.8 mV at hold release. The band is
-  now found by ``scripts/wake_band.py``, which has known-answer tests, and the
-  phase-margin search moved the same way to ``scripts/phase_margin.py``.
-
 4.8 Noise analysis traps
   ``.noise`` needs an AC value on its input source, ``meas`` does not read
   noise results, and ``let`` vectors vanish when a later analysis changes the
@@ -178,3 +215,23 @@ benches, on the schematic.
 4.9 pytest tolerance
   ``pytest.approx`` has an absolute tolerance of 1e-12 by default, which passed
   a 5% error on values of V squared. The noise tests use ``abs=0``.
+
+4.10 Wake band measured in ngspice's control language
+  The first wake measure multiplied the error by a vector of ``time > t_en``
+  and took the last time outside the band with ``vecmax``. It printed 0 us at
+  every corner while the electrode moved 8.8 mV at hold release. The band is
+  now found by ``scripts/wake_band.py``, which has known-answer tests, and the
+  phase-margin search moved the same way to ``scripts/phase_margin.py``.
+
+4.11 Start-up time from the last rising crossing
+  The start-up bench timed the last rising crossing of 90% and so ignored an
+  overshoot of up to 5.4 times. It now times the last entry into a band of 10%
+  around the settled current from either side (0.53 to 0.59 us) and prints the
+  overshoot. A reference that never starts printed no figure, which the
+  sign-off run reads as a bench fault, so the bench now prints the whole record
+  after enable (25 us) as a lower bound.
+
+4.12 Wake record ended while the sink faded
+  The wake record ended at 130 us, when the settling sink had only just faded,
+  and SN still moved by a tenth of the band. The record now runs to 170 us,
+  more than 40 us after the sink's control line falls.

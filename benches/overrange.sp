@@ -1,0 +1,193 @@
+* overrange: whole channel, a 200 nA frame and a shorted electrode, then 50 nA frames
+* ==============================================================================
+* overrange.sp
+* Frames after an overrange and an electrode short
+* ==============================================================================
+
+.include cells/core.spice
+.include cells/pstat.spice
+.include cells/channel.spice
+.param vdd=3.3 vdd_dig=1.2 vref=0.5
+.param rs=20k cdl=220p
+.option method=gear maxord=2 reltol=1e-4
+
+* ==============================================================================
+* Supplies and bench pins
+* ==============================================================================
+vvdd   vdd       0  {vdd}
+vdig   vdd_dig   0  {vdd_dig}
+vvref  vref_src  0  {vref}
+
+vclk   clk_src   0  pulse(0 {vdd_dig} 0.5u 2n 2n 498n 1u)
+rclk   clk_src   clk  100
+cclk   clk       0  5f
+vrstn  rstn_src  0  pwl(0 0 0.1u 0 0.105u {vdd_dig} 0.3u {vdd_dig} 0.305u 0 1u 0 1.005u {vdd_dig})
+rrstn  rstn_src  rst_n  1k
+crstn  rst_n     0  5f
+ven    en_src    0  pwl(0 0 2u 0 2.005u {vdd_dig})
+ren    en_src    en  1k
+cen    en        0  5f
+rset1  settle1   0  1k
+rset0  settle0   0  1k
+cset1  settle1   0  5f
+cset0  settle0   0  5f
+
+* SETTLE[1:0] = 0 (64 cycles) with EN high from 2 us, so the first settle count,
+* the wake and the settle count put the first frame's reset release at 152.5 us.
+* Frame k then integrates from 153 + 110 (k - 1) us for 100 us. The third frame
+* is the fault, from 368 us to 475 us, inside the reset phases on either side.
+
+* ==============================================================================
+* Sequencer
+* ==============================================================================
+* The sequencer runs as its RTL in Icarus and drives both channels' level
+* shifters, because two d_cosim instances in one run crash ngspice. The bridge
+* thresholds are equal, so that an edge never passes through an unknown value.
+aseq_in  [clk rst_n en settle1 settle0] [d_clk d_rst_n d_en d_settle1 d_settle0] seq_in
+.model seq_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
+aseq     [d_clk d_rst_n d_en d_settle1 d_settle0]
++        [d_ready d_valid d_en_a d_hold d_bleed d_rst d_clamp d_smp] null seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
+aseq_lo  [d_en_a d_bleed] [en_x bleed_x] seq_lo
+aseq_hi  [d_hold d_rst d_clamp d_smp] [hold_x rst_x clamp_x smp_x] seq_hi
+.model seq_lo dac_bridge out_low=0 out_high={vdd_dig} out_undef=0 t_rise=1n t_fall=1n
+.model seq_hi dac_bridge out_low=0 out_high={vdd_dig} out_undef={vdd_dig} t_rise=1n t_fall=1n
+ren_d    en_x    en_d    2k
+rbleed_d bleed_x bleed_d 2k
+
+* Icarus gives its outputs only after the first event, so the operating point
+* would see every line low. RST_N is pulsed before its release to reset the
+* RTL at 0.3 us, and until 0.5 us the lines that are high in power-down are
+* lifted by the bench.
+vlift    lift    0       pwl(0 {vdd_dig} 0.5u {vdd_dig} 0.505u 0)
+elhold   hold_y  hold_x  lift 0 1
+elrst    rst_y   rst_x   lift 0 1
+elclamp  clamp_y clamp_x lift 0 1
+elsmp    smp_y   smp_x   lift 0 1
+rhold_d  hold_y  hold_d  2k
+rrst_d   rst_y   rst_d   2k
+rclamp_d clamp_y clamp_d 2k
+rsmp_d   smp_y   smp_d   2k
+
+* ==============================================================================
+* Faults
+* ==============================================================================
+* fault line, high through the third frame
+vfault   fault   0  pwl(0 0 368u 0 369u 1 474u 1 475u 0)
+.csparam t_fault_from=368u
+.csparam t_fault_to=475u
+
+* short: WE to VSS through a 1 kOhm switch
+* A behavioural conductance here stopped the operating point at ff_3v6_85.
+sshort   we_short  0  fault 0  short
+.model short sw vt=0.5 vh=0 ron=1k roff=1e12
+
+* ==============================================================================
+* Channels
+* ==============================================================================
+* Each channel has its own 1 kOhm from VREF, so the short does not reach the
+* other channel through a shared pin resistance.
+xch_over   vdd vdd_dig 0 vref_over we_over vout_over en_d hold_d bleed_d rst_d clamp_d smp_d channel
+rvref_over vref_src vref_over 1k
+rs_over    we_over cdl_over {rs}
+cdl_over   cdl_over 0 {cdl}
+gin_over   cdl_over 0 fault 0 150n  $ 200 nA in all during the fault
+iin_over   cdl_over 0 50n
+cout_over  vout_over 0 5p
+
+xch_short   vdd vdd_dig 0 vref_short we_short vout_short en_d hold_d bleed_d rst_d clamp_d smp_d channel
+rvref_short vref_src vref_short 1k
+rs_short    we_short cdl_short {rs}
+cdl_short   cdl_short 0 {cdl}
+iin_short   cdl_short 0 50n
+cout_short  vout_short 0 5p
+
+.control
+save v(we_over) v(we_short) v(vref_over) v(vref_short) v(vout_over) v(vout_short)
++    v(xch_over.rst_ls) v(xch_over.clamp_ls) v(xch_over.smp_ls)
+tran 100n 697u
+
+* frame edges at the level-shifter outputs
+* The second frame is the last before the fault, the fourth the first after it.
+meas tran t_clamp_2 when v(xch_over.clamp_ls)=1.5 fall=2
+meas tran t_smp_2   when v(xch_over.smp_ls)=1.5 fall=2
+meas tran t_rst_2   when v(xch_over.rst_ls)=1.5 rise=1 td=$&t_smp_2
+meas tran t_clamp_4 when v(xch_over.clamp_ls)=1.5 fall=4
+meas tran t_smp_4   when v(xch_over.smp_ls)=1.5 fall=4
+meas tran t_rst_4   when v(xch_over.rst_ls)=1.5 rise=1 td=$&t_smp_4
+meas tran t_clamp_5 when v(xch_over.clamp_ls)=1.5 fall=5
+meas tran t_smp_5   when v(xch_over.smp_ls)=1.5 fall=5
+meas tran t_rst_5   when v(xch_over.rst_ls)=1.5 rise=1 td=$&t_smp_5
+let t_top_2  = t_clamp_2 + 0.2u
+let t_held_2 = t_rst_2 + 2u
+let t_top_4  = t_clamp_4 + 0.2u
+let t_held_4 = t_rst_4 + 2u
+let t_top_5  = t_clamp_5 + 0.2u
+let t_held_5 = t_rst_5 + 2u
+let t_settled_from = t_clamp_2 + 50u
+
+* overrange: swings before and after
+meas tran over_top_2  find v(vout_over) at=$&t_top_2
+meas tran over_held_2 find v(vout_over) at=$&t_held_2
+meas tran over_top_4  find v(vout_over) at=$&t_top_4
+meas tran over_held_4 find v(vout_over) at=$&t_held_4
+meas tran over_top_5  find v(vout_over) at=$&t_top_5
+meas tran over_held_5 find v(vout_over) at=$&t_held_5
+let over_swing_before_v = over_top_2 - over_held_2
+let over_swing_after_v  = over_top_4 - over_held_4
+let over_swing_later_v  = over_top_5 - over_held_5
+let over_step_pct_fs       = (over_swing_after_v - over_swing_before_v) / over_swing_before_v * 100
+let over_step_later_pct_fs = (over_swing_later_v - over_swing_before_v) / over_swing_before_v * 100
+print over_swing_before_v over_swing_after_v over_step_pct_fs over_step_later_pct_fs
+
+* overrange: electrode during and after the fault
+let over_offset = abs(v(we_over) - v(vref_over)) * 1e3
+meas tran over_we_fault_mv max over_offset from=$&t_fault_from to=$&t_fault_to
+meas tran over_we_after_mv max over_offset from=$&t_fault_to to=697u
+
+* overrange: back within 1 mV of the electrode's level in the second frame
+meas tran over_settled avg v(we_over) from=$&t_settled_from to=$&t_smp_2
+let over_error = abs(v(we_over) - over_settled)
+meas tran over_error_end find over_error at=697u
+meas tran over_back when over_error=1m cross=last from=$&t_fault_from
+let over_recover_us = max(over_back - t_fault_to, 0) * 1e6
+let over_recovered = 1
+if over_error_end > 1m
+  let over_recover_us = (697u - t_fault_to) * 1e6
+  let over_recovered = 0
+end
+print over_recover_us over_recovered
+
+* short: swings before and after
+meas tran short_top_2  find v(vout_short) at=$&t_top_2
+meas tran short_held_2 find v(vout_short) at=$&t_held_2
+meas tran short_top_4  find v(vout_short) at=$&t_top_4
+meas tran short_held_4 find v(vout_short) at=$&t_held_4
+meas tran short_top_5  find v(vout_short) at=$&t_top_5
+meas tran short_held_5 find v(vout_short) at=$&t_held_5
+let short_swing_before_v = short_top_2 - short_held_2
+let short_swing_after_v  = short_top_4 - short_held_4
+let short_swing_later_v  = short_top_5 - short_held_5
+let short_step_pct_fs       = (short_swing_after_v - short_swing_before_v) / short_swing_before_v * 100
+let short_step_later_pct_fs = (short_swing_later_v - short_swing_before_v) / short_swing_before_v * 100
+print short_swing_before_v short_swing_after_v short_step_pct_fs short_step_later_pct_fs
+
+* short: electrode during and after the fault
+let short_offset = abs(v(we_short) - v(vref_short)) * 1e3
+meas tran short_we_fault_mv max short_offset from=$&t_fault_from to=$&t_fault_to
+meas tran short_we_after_mv max short_offset from=$&t_fault_to to=697u
+
+* short: back within 1 mV of the electrode's level in the second frame
+meas tran short_settled avg v(we_short) from=$&t_settled_from to=$&t_smp_2
+let short_error = abs(v(we_short) - short_settled)
+meas tran short_error_end find short_error at=697u
+meas tran short_back when short_error=1m cross=last from=$&t_fault_from
+let short_recover_us = max(short_back - t_fault_to, 0) * 1e6
+let short_recovered = 1
+if short_error_end > 1m
+  let short_recover_us = (697u - t_fault_to) * 1e6
+  let short_recovered = 0
+end
+print short_recover_us short_recovered
+.endc
+.end

@@ -1,0 +1,88 @@
+=======================
+horpot crossing runs
+=======================
+
+1. Crossings
+============
+
+The corners of the locked limits pair slow devices with cold and low supply,
+and fast devices with hot and high supply. The stated ranges also allow the
+four crossings below, which ``scripts/ngrun`` runs by name.
+
+============  =======  ==================  ===========  ======  =======  ======
+crossing      devices  resistors and caps  temperature  VDD     VDD_DIG  VREF
+============  =======  ==================  ===========  ======  =======  ======
+ss_3v6_m40    ss       wcs                 -40 C        3.6 V   1.08 V   0.3 V
+ff_3v0_85     ff       bcs                 85 C         3.0 V   1.32 V   0.6 V
+ff_wcs_27     ff       wcs                 27 C         3.3 V   1.32 V   0.6 V
+ss_bcs_27     ss       bcs                 27 C         3.3 V   1.08 V   0.3 V
+============  =======  ==================  ===========  ======  =======  ======
+
+The diodes follow the devices, and VDD_DIG takes the standard cells' own corner
+of the same process. The two crossings of passives against transistors run at
+27 C and 3.3 V, so they show that skew alone, and the temperature and supply
+extremes stay with the first two crossings.
+
+2. Results
+==========
+
+2.1 Runs
+--------
+
+``make crossings`` runs the short benches at each crossing, one ngspice run and
+one thread a bench, three at a time, in ``build/crossings``. The benches are
+``startup``, ``offset``, ``loop`` at 1 nA and 50 nA through
+``scripts/phase_margin.py``, ``sweep`` through ``scripts/inl.py``,
+``blocks/lshv_delay`` and ``blocks/guard_detect``. The drift bench runs only at
+ff_3v0_85, because its row is judged at 85 C. The runs took 28 s of wall time
+and 76 s of CPU.
+
+Every figure is from the schematic with the kit's devices. No figure comes from
+an extracted layout. The crossing figures come from ``make crossings`` at 10:45
+UTC on 24 December 2026, and the column of the three corners from
+``scripts/crossings tt_3v3_27 ss_3v0_m40 ff_3v6_85`` right after it. Both runs
+used the same state of ``cells/``, which held uncommitted changes to ``cds``,
+``integ``, ``lshv``, ``ota`` and ``pstat``, and the benches held uncommitted
+changes too.
+
+2.2 Figures
+-----------
+
+The table below gives each figure at the crossings beside its limit and its
+range over the three corners of the locked limits.
+
+===========================  =======  ================  ==========  =========  =========  =========
+figure                       limit    three corners     ss_3v6_m40  ff_3v0_85  ff_wcs_27  ss_bcs_27
+===========================  =======  ================  ==========  =========  =========  =========
+bias start-up time (us)      10 max   0.532 to 0.592    0.561       0.545      0.604      0.529
+bias current (uA)            none     4.06 to 6.92      4.29        6.70       4.53       6.26
+vclamp (V)                   none     1.609 to 1.632    1.638       1.605      1.461      1.774
+WE less VREF at 50 nA (mV)   +/-12    -5.61 to -4.78    -5.61       -4.79      -5.67      -4.73
+SN less VREF at 50 nA (mV)   none     -0.188 to -0.117  -0.117      -0.193     -0.121     -0.187
+phase margin at 1 nA (deg)   45 min   76.5 to 88.6      81.7        76.1       77.6       78.7
+phase margin at 50 nA (deg)  45 min   53.4 to 54.1      53.6        53.9       54.6       53.4
+drift at 85 C (pA)           +/-100   2.96              not run     2.80       not run    not run
+INL (% FS)                   0.3 max  0.031 to 0.075    0.166       0.016      0.040      0.077
+gain (mV/nA)                 none     22.5 to 27.4      22.6        27.4       22.5       27.4
+level shifter delay (ns)     none     2.96 to 3.84      3.49        3.51       2.83       3.96
+level shifter skew (ns)      none     1.95 to 2.18      1.57        2.69       2.04       2.18
+level shifter static (nA)    none     0.00003 to 0.32   0.00005     0.228      0.025      0.0003
+guard rising threshold (V)   none     0.605 to 0.817    0.735       0.657      0.719      0.681
+guard falling threshold (V)  none     0.605 to 0.817    0.735       0.657      0.717      0.681
+===========================  =======  ================  ==========  =========  =========  =========
+
+Each phase margin is the least of the four electrodes (10 and 100 kOhm with
+100 pF and 1 nF). The electrode offset is one run without mismatch, whereas the
+specification's limit of +/-12 mV holds the mean less and plus three standard
+deviations over 30 mismatch samples. The rows marked none have no limit in the
+specification and stand for comparison with the three corners.
+
+2.3 Misses and failures
+-----------------------
+
+No figure missed its limit and every run gave its figures. The drift bench was
+not run at ss_3v6_m40, ff_wcs_27 and ss_bcs_27, which are not hot. The largest
+change against the three corners is the INL at ss_3v6_m40, 0.166% FS against
+0.075% FS at the worst of the three, which is 55% of the limit. The clamp level vclamp
+spans 1.461 V at ff_wcs_27 to 1.774 V at ss_bcs_27, wider than the 1.609 to
+1.632 V over the three corners.

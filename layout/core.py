@@ -1,0 +1,557 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# core.py
+# Layout of the potentiostat, integrator and CDS core
+# ==============================================================================
+
+import os
+import sys
+from collections import defaultdict
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
+
+# device sizes: PCell, w (um), l (um), fingers
+SIZES = {
+    "ota.xmb1":     ("nmosHV", 4,   4,   2),
+    "ota.xmb2":     ("pmosHV", 8,   4,   2),
+    "ota.xm5":      ("pmosHV", 40,  4,   10),
+    "ota.xm1":      ("pmosHV", 30,  2,   3),
+    "ota.xm2":      ("pmosHV", 30,  2,   3),
+    "ota.xm3":      ("nmosHV", 6,   16,  2),
+    "ota.xm4":      ("nmosHV", 6,   16,  2),
+    "ota.xm6":      ("nmosHV", 3,   2,   2),
+    "ota.xm7":      ("pmosHV", 40,  4,   10),
+    "ota.xm8":      ("pmosHV", 4,   4,   1),
+    "ota.xma":      ("nmosHV", 4,   4,   1),
+    "ota.xmb":      ("pmosHV", 4,   4,   1),
+    "ota.xmlim":    ("nmosHV", 40,  2,   4),
+    "ota.xmi1":     ("pmosHV", 1,   0.5, 1),
+    "ota.xmi2":     ("nmosHV", 1,   0.5, 1),
+    "ota.xmpd":     ("pmosHV", 1,   0.5, 1),
+    "ota.xmod":     ("nmosHV", 1,   0.5, 1),
+    "ota.xmvg":     ("nmosHV", 0.5, 0.5, 1),
+    "ota.xmmd":     ("nmosHV", 0.5, 0.5, 1),
+    "pstat.xmn":    ("nmosHV", 1,   20,  1),
+    "pstat.xmh":    ("nmosHV", 2,   0.5, 1),
+    "pstat.xmbl":   ("nmosHV", 0.3, 30,  1),
+    "pstat.xmbs":   ("nmosHV", 0.5, 0.5, 1),
+    "pstat.xmbi1":  ("pmosHV", 0.5, 0.5, 1),
+    "pstat.xmbi2":  ("nmosHV", 0.5, 0.5, 1),
+    "pstat.xmbu":   ("pmosHV", 0.5, 0.5, 1),
+    "pstat.xmbd":   ("nmosHV", 0.3, 100, 1),
+    "integ.xmrst":  ("pmosHV", 0.5, 0.5, 1),
+    "integ.xmcat":  ("nmosHV", 40,  0.5, 4),
+    "cds.xmsn":     ("nmosHV", 1,   0.5, 1),
+    "cds.xmsp":     ("pmosHV", 1,   0.5, 1),
+    "cds.xmdn":     ("nmosHV", 0.5, 0.5, 1),
+    "cds.xmdp":     ("pmosHV", 0.5, 0.5, 1),
+    "cds.xmcl":     ("nmosHV", 1,   0.5, 1),
+    "cds.xmfol":    ("pmosHV", 20,  1,   4),
+    "cds.xmsrc":    ("pmosHV", 32,  4,   4),
+    "cds.xmpd":     ("pmosHV", 0.5, 0.5, 1),
+}
+CAP_UNIT = 18.2          # C_int, C_a and C_hold units, um
+CAP_CC   = 24            # Miller capacitor, um
+CAP_BS   = 26            # settling sink's capacitor, um
+R_ISO    = (1, 39)       # w and l of each segment, um
+SEGMENTS = 10
+R_Z      = (1, 80)
+
+LAYERS = {
+    "activ": (1, 0),   "nwell": (31, 0), "tgo":   (44, 0),
+    "poly":  (5, 0),   "cont":  (6, 0),
+    "m1":    (8, 0),   "v1":   (19, 0),  "m2":    (10, 0),  "v2":  (29, 0),
+    "m3":    (30, 0),  "v3":   (49, 0),  "m4":    (50, 0),  "v4":  (66, 0),
+    "m5":    (67, 0),  "tv1":  (125, 0), "tm1":   (126, 0),
+}
+LABELS   = {"m1": (8, 25), "m4": (50, 25)}
+METALS   = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS     = {"m1": ("v1", 0.19), "m2": ("v2", 0.19), "m3": ("v3", 0.19),
+            "m4": ("v4", 0.19), "m5": ("tv1", 0.42)}
+PADS     = {"m1": 0.29, "m2": 0.39, "m3": 0.39, "m4": 0.39, "m5": 0.64, "tm1": 1.64}
+ENDS     = {"m3": (0.3, 0.39), "m4": (0.39, 0.3), "m5": (0.3, 0.39)}
+SPACINGS = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
+
+WIRE   = 0.3             # M3 risers and M4 tracks
+PITCH  = 0.8             # track pitch
+GAP    = 0.8             # between devices in a row
+STRIP  = 1.0             # tap strip height
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+drawn = defaultdict(db.Region)
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2, net=None):
+    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    if net is not None:
+        drawn[layer, net].insert(box.to_itype(layout.dbu))
+
+
+def square(layer, x, y, size, net=None):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+
+def label(layer, net, x, y):
+    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(net, grid(x), grid(y)))
+
+
+def stack(net, x, y, lower, upper):
+    """Vias from lower to upper metal. Where a riser or a track goes on from an
+    end of the stack, that end's pad keeps to the wire's width."""
+    i, j = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[i:j + 1]:
+        if metal in (lower, upper) and metal in ENDS and not (metal == "m5" and upper == "tm1"):
+            w, h = ENDS[metal]
+            rect(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2, net)
+        else:
+            square(metal, x, y, PADS[metal], net)
+    for metal in METALS[i:j]:
+        cut, size = CUTS[metal]
+        square(cut, x, y, size)
+
+
+pcells = {}
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(name, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(grid(x), grid(y))))
+
+
+def shapes_of(cell, layer):
+    boxes = []
+    for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
+        if shape.is_box() or shape.is_polygon():
+            boxes.append(shape.dbbox())
+    return boxes
+
+
+# ------------------------------------------------------------------------------
+# Channels of M4 tracks
+# ------------------------------------------------------------------------------
+# Each channel lists its nets bottom to top: the nets of the row below first,
+# those of the row above last, so that risers from the two rows never overlap.
+CHANNELS = {
+    "c1": ["bleed_n", "slow", "nbias", "sink", "SN", "mid"],
+    "c2": ["slow", "nd", "n1", "nbias", "SN", "pb", "vg", "gate", "INT", "VREF", "A", "vclamp",
+           "VSS", "mid", "VOUT"],
+    "c3": ["smp", "smp_b", "clamp", "hold", "bleed", "en_a", "en_b", "bleed_n", "lim", "vg", "n1",
+           "gate", "mid", "SN", "VREF", "INT", "vclamp", "H", "VDD", "A"],
+    "c4": ["rst_b", "smp_b", "smp", "bleed", "en_a", "en_b", "bleed_n", "slow", "pb", "lim", "vg",
+           "VOUT", "pbias", "INT", "tail"],
+    "c5": ["VREF", "nd", "INT", "A", "H", "VSS", "slow", "gate", "SN", "n1"],
+}
+channel_base = {}
+points = defaultdict(list)
+
+
+def track_y(channel, net):
+    return channel_base[channel] + 0.6 + PITCH * CHANNELS[channel].index(net)
+
+
+def channel_top(channel):
+    return channel_base[channel] + 0.6 + PITCH * len(CHANNELS[channel])
+
+
+def drop(net, layer, x, y, channel):
+    """Connects a pin on layer at (x, y) to its track by an M3 riser."""
+    ty = track_y(channel, net)
+    stack(net, x, y, layer, "m3")
+    low, high = min(y, ty), max(y, ty)
+    if high - low < 0.5:
+        high = low + 0.5
+    rect("m3", x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15, net)
+    stack(net, x, ty, "m3", "m4")
+    points[channel, net].append(x)
+
+
+# ------------------------------------------------------------------------------
+# Transistors
+# ------------------------------------------------------------------------------
+class Row:
+    def __init__(self, kind, y, height, below, above):
+        self.kind, self.y, self.height, self.below, self.above = kind, y, height, below, above
+        self.tap = "VSS" if kind == "nmosHV" else "VDD"
+        self.x = 0.0
+
+    @property
+    def strip_y(self):
+        return self.y - 2.1
+
+
+def transistor(row, name, parts=1):
+    """Places a MOS PCell at the row's next place, with a poly bar and
+    contacts above its gates, and gives its stripes, gates and finger height."""
+    kind, w, l, ng = SIZES[name]
+    cell = pcell(kind, w=f"{grid(w / parts)}u", l=f"{l}u", ng=ng // parts)
+    x0, y0 = row.x, row.y
+    place(cell, x0, y0)
+    stripes = [b.moved(x0, y0) for b in sorted(shapes_of(cell, "m1"), key=lambda b: b.left)]
+    gates = [b.moved(x0, y0) for b in sorted(shapes_of(cell, "poly"), key=lambda b: b.left)]
+    wf = stripes[0].height()
+    assert wf < row.height + 0.001, name
+    for gate in gates:
+        rect("poly", gate.left, gate.top, gate.right, y0 + wf + 0.78)
+        square("cont", gate.center().x, y0 + wf + 0.59, 0.16)
+    rect("poly", gates[0].left, y0 + wf + 0.4, gates[-1].right, y0 + wf + 0.78)
+    return stripes, gates, wf
+
+
+def mos(row, name, g, d, s, parts=1, shorted=False, drain_down=False):
+    """Draws one transistor of the row and joins it to its tracks.
+
+    Gates and drains rise to the channel above, sources drop to the channel
+    below unless they are on the row's tap net, which joins the tap strip. A
+    device drawn in parts places one part, with w and ng divided. A shorted
+    device has its drain on its source bar."""
+    x0, y0 = row.x, row.y
+    stripes, gates, wf = transistor(row, name, parts)
+    right = stripes[-1].right + 0.07
+    rect("m1", gates[0].left, y0 + wf + 0.44, gates[-1].right, y0 + wf + 0.74, g)
+
+    # source bar
+    sources = stripes if shorted else stripes[0::2]
+    for stripe in sources:
+        rect("m1", stripe.left, y0, stripe.right, y0 - 0.7, s)
+    rect("m1", sources[0].left, y0 - 0.7, sources[-1].right, y0 - 0.4, s)
+    if s == row.tap:
+        rect("m1", sources[0].left, y0 - 0.7, sources[-1].right, row.strip_y + 0.5, s)
+    else:
+        drop(s, "m1", stripes[0].center().x, y0 - 0.55, row.below)
+
+    # drain bar
+    if not shorted:
+        yd = y0 + wf / 2
+        drains = stripes[1::2]
+        for stripe in drains:
+            cx = stripe.center().x
+            rect("m1", cx - 0.105, yd - 0.225, cx + 0.105, yd + 0.225, d)
+            square("v1", cx, yd, 0.19)
+        dx = drains[-1].center().x + 0.35
+        rect("m2", drains[0].center().x - 0.2, yd - 0.15, dx + 0.15, yd + 0.15, d)
+        drop(d, "m2", dx, yd, row.below if drain_down else row.above)
+
+    drop(g, "m1", gates[0].center().x, y0 + wf + 0.59, row.above)
+    row.x = right + GAP
+    return x0, right, wf
+
+
+def tap_strip(row, x1, x2):
+    cell = pcell("ptap1" if row.kind == "nmosHV" else "ntap1", w=f"{grid(x2 - x1)}u", l=f"{STRIP}u")
+    place(cell, x1, row.strip_y)
+    rect("m1", x1 + 0.16, row.strip_y + 0.03, x2 - 0.16, row.strip_y + 0.97, row.tap)
+
+
+def tap_drop(net, row, x, channel):
+    drop(net, "m1", x, row.strip_y + 0.5, channel)
+
+
+def own_well(row, name, g, d, s):
+    """A PMOS in its own well, body on its source, among the NMOS of a row."""
+    well = Row("pmosHV", row.y, row.height, row.below, row.above)
+    well.tap = s
+    well.x = row.x + 1.2
+    left, right, wf = mos(well, name, g, d, s, drain_down=True)
+    cell = pcell("ntap1", w=f"{grid(right - left)}u", l=f"{STRIP}u")
+    place(cell, left, row.strip_y)
+    rect("m1", left + 0.16, row.strip_y + 0.03, right - 0.16, row.strip_y + 0.97, s)
+    rect("nwell", left - 1.0, row.strip_y - 0.9, right + 1.0, row.y + wf + 1.0)
+    tap_drop(s, row, left + 0.4, row.below)
+    row.x = right + 1.2 + GAP
+
+
+def dummy(row, name, side):
+    """A pair-sized PMOS with every terminal on VDD, at one end of the pair."""
+    x0, y0 = row.x, row.y
+    stripes, gates, wf = transistor(row, name)
+    right = stripes[-1].right + 0.07
+    for stripe in stripes:
+        rect("m1", stripe.left, y0, stripe.right, y0 - 0.7, "VDD")
+    rail = x0 - 0.45 if side == "left" else right + 0.15
+    rect("m1", rail, y0 - 0.7, rail + 0.3, y0 + wf + 0.74, "VDD")
+    left, outer = min(rail, x0), rail + 0.3
+    rect("m1", left, y0 + wf + 0.44, max(outer, gates[-1].right), y0 + wf + 0.74, "VDD")
+    rect("m1", left, row.strip_y + 0.5, max(outer, right), y0 - 0.4, "VDD")
+    row.x = right + GAP
+
+
+# ------------------------------------------------------------------------------
+# Rows, bottom to top
+# ------------------------------------------------------------------------------
+# row, tallest finger (um), channel above
+ROWS = [("n0", 0.3,  "c1"),
+        ("n1", 4.5,  "c2"),
+        ("n2", 10,   "c3"),
+        ("p1", 8,    "c4"),
+        ("p2", 10,   "c5")]
+row_y, row_height = {}, {}
+y = 0.0
+for name, height, channel in ROWS:
+    row_y[name], row_height[name] = y, height
+    channel_base[channel] = y + height + 1.4
+    y = channel_top(channel) + 2.6
+
+# row N0: the settling sink's long devices
+n0 = Row("nmosHV", row_y["n0"], row_height["n0"], None, "c1")
+mos(n0, "pstat.xmbd", "bleed_n", "slow", "VSS")
+mos(n0, "pstat.xmbl", "nbias", "sink", "VSS")
+tap_strip(n0, -0.5, n0.x)
+
+# row N1: the OTA's loads interdigitated, the bias sink
+n1 = Row("nmosHV", row_y["n1"], row_height["n1"], "c1", "c2")
+for half in ("ota.xm3", "ota.xm4", "ota.xm4", "ota.xm3"):
+    mos(n1, half, "nd", "nd" if half == "ota.xm3" else "n1", "VSS", parts=2)
+mos(n1, "pstat.xmbs", "slow", "SN", "sink")
+mos(n1, "ota.xmb1", "nbias", "pb", "VSS")
+mos(n1, "ota.xma", "vg", "vg", "mid")
+tap_strip(n1, -0.5, n1.x)
+
+# row N2: regulating NMOS, second stage, clamp, switches, two PMOS in own wells
+n2 = Row("nmosHV", row_y["n2"], row_height["n2"], "c2", "c3")
+mos(n2, "pstat.xmn", "gate", "INT", "SN")
+mos(n2, "ota.xmlim", "vg", "lim", "gate")
+mos(n2, "ota.xm6", "n1", "gate", "VSS")
+mos(n2, "ota.xmod", "en_b", "gate", "VSS")
+mos(n2, "integ.xmcat", "vclamp", "VDD", "INT")
+mos(n2, "ota.xmi2", "en_a", "en_b", "VSS")
+mos(n2, "ota.xmvg", "en_b", "vg", "VSS")
+mos(n2, "ota.xmmd", "en_b", "mid", "VSS")
+mos(n2, "pstat.xmh", "hold", "SN", "VREF", drain_down=True)   # SN away from the bleed riser
+mos(n2, "pstat.xmbi2", "bleed", "bleed_n", "VSS")
+mos(n2, "cds.xmsn", "smp", "INT", "A")
+mos(n2, "cds.xmdn", "smp_b", "A", "A", shorted=True)
+mos(n2, "cds.xmcl", "clamp", "H", "vclamp")
+tap_strip(n2, -0.5, n2.x)
+tap_drop("VSS", n2, n2.x - 1.0, "c2")
+n2.x += 2.0
+own_well(n2, "ota.xmb", "VREF", "VSS", "mid")
+n2.x += 3.0
+own_well(n2, "cds.xmfol", "H", "VSS", "VOUT")
+n2_right = n2.x
+
+# row P1: current sources, power-down and reset switches
+p1 = Row("pmosHV", row_y["p1"], row_height["p1"], "c3", "c4")
+mos(p1, "ota.xm5", "pb", "tail", "VDD")
+mos(p1, "ota.xm7", "pb", "lim", "VDD")
+mos(p1, "ota.xmb2", "pb", "pb", "VDD")
+mos(p1, "ota.xm8", "pb", "vg", "VDD")
+mos(p1, "ota.xmpd", "en_a", "pb", "VDD")
+mos(p1, "ota.xmi1", "en_a", "en_b", "VDD")
+mos(p1, "cds.xmsrc", "pbias", "VOUT", "VDD")
+mos(p1, "cds.xmpd", "en_a", "pbias", "VDD")
+mos(p1, "pstat.xmbi1", "bleed", "bleed_n", "VDD")
+mos(p1, "pstat.xmbu", "bleed_n", "slow", "VDD")
+mos(p1, "integ.xmrst", "rst_b", "INT", "VDD")
+mos(p1, "cds.xmsp", "smp_b", "INT", "A")
+mos(p1, "cds.xmdp", "smp", "A", "A", shorted=True)
+tap_strip(p1, -0.5, p1.x)
+tap_drop("VDD", p1, p1.x - 1.0, "c3")
+
+# row P2: the input pair, common centroid, a dummy at each end
+p2 = Row("pmosHV", row_y["p2"], row_height["p2"], "c4", "c5")
+p2.x = 0.6
+dummy(p2, "ota.xm1", "left")
+for unit in "abbaabbaabba":
+    name = "ota.xm1" if unit == "a" else "ota.xm2"
+    mos(p2, name, "VREF" if unit == "a" else "SN", "n1" if unit == "a" else "nd", "tail")
+dummy(p2, "ota.xm1", "right")
+tap_strip(p2, -0.5, p2.x)
+
+# supplies and wells
+rect("m1", -0.9, n0.strip_y + 0.03, -0.2, n2.strip_y + 0.97, "VSS")
+rect("m1", -0.9, p1.strip_y + 0.03, -0.2, p2.strip_y + 0.97, "VDD")
+label("m1", "VSS", -0.6, n0.strip_y + 0.5)
+label("m1", "VDD", -0.6, p1.strip_y + 0.5)
+p_right = max(p1.x, p2.x)
+rect("nwell", -1.4, p1.strip_y - 0.9, p_right + 0.8, p2.y + p2.height + 0.62)
+rect("tgo", -1.6, n0.strip_y - 0.8, max(p_right, n2_right) + 1.0, p2.y + p2.height + 1.2)
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+# C_int (I), C_a (A) and C_hold (H) share one unit; the bottom plates of the two
+# lower rows are one VSS plate, those of the top row one plate on A.
+ARRAY = ["IIII",
+         "IIAI",
+         "HHHH"]
+UNIT_PITCH = CAP_UNIT + 2.8
+ROW_GAP    = 3.0         # room for C_a's top plate to reach the plate on A
+BRIDGE     = 2.0         # TopMetal1 between top plates
+ax = 10.0
+ay = channel_top("c5") + 3.6
+
+
+def unit_origin(col, row):
+    return ax + UNIT_PITCH * col, ay + UNIT_PITCH * row + (ROW_GAP if row == 2 else 0)
+
+
+def tm1_down(net, x, y_from, y_to):
+    """TopMetal1 down from a top plate, then TopVia1 onto a Metal5 pad."""
+    rect("tm1", x - 0.82, y_to - 0.82, x + 0.82, y_from, net)
+    stack(net, x, y_to, "m5", "tm1")
+
+
+def m5_down(net, x, y_from, channel, width=1.0):
+    ty = track_y(channel, net)
+    rect("m5", x - width / 2, ty - 0.2, x + width / 2, y_from, net)
+    stack(net, x, ty, "m4", "m5")
+    points[channel, net].append(x)
+
+
+unit = pcell("cmim", w=f"{CAP_UNIT}u", l=f"{CAP_UNIT}u")
+for row, kinds in enumerate(ARRAY):
+    for col, kind in enumerate(kinds):
+        place(unit, *unit_origin(col, row))
+array_right = ax + UNIT_PITCH * 3 + CAP_UNIT + 0.6
+array_top = ay + UNIT_PITCH * 2 + ROW_GAP + CAP_UNIT + 0.6
+
+# bottom plates
+rect("m5", ax - 0.6, ay - 0.6, array_right, ay + UNIT_PITCH + CAP_UNIT + 0.6, "VSS")
+h_row = ay + UNIT_PITCH * 2 + ROW_GAP
+rect("m5", ax - 0.6, h_row - 0.6, array_right, array_top, "A")
+
+# top plates joined by TopMetal1 bridges
+for row, kinds in enumerate(ARRAY):
+    for col, kind in enumerate(kinds):
+        x, y = unit_origin(col, row)
+        net = {"I": "INT", "A": "A", "H": "H"}[kind]
+        middle = CAP_UNIT / 2
+        if col + 1 < len(kinds) and kinds[col + 1] == kind:
+            rect("tm1", x + CAP_UNIT - 0.28, y + middle - BRIDGE / 2,
+                 x + UNIT_PITCH + 0.28, y + middle + BRIDGE / 2, net)
+        if row + 1 < len(ARRAY) and ARRAY[row + 1][col] == kind:
+            upper = unit_origin(col, row + 1)[1]
+            rect("tm1", x + middle - BRIDGE / 2, y + CAP_UNIT - 0.28,
+                 x + middle + BRIDGE / 2, upper + 0.28, net)
+
+# C_a's top plate onto the plate on A
+xa, ya = unit_origin(ARRAY[1].index("A"), 1)
+rect("m5", xa + 4, h_row - 2.9, xa + 14, h_row, "A")
+rect("tm1", xa + 6, ya + CAP_UNIT - 1.0, xa + 12, h_row - 1.6, "A")
+square("tv1", xa + 9, h_row - 2.4, 0.42)
+
+# drops to the channel above the pair
+m5_down("VSS", ax + 52, ay - 0.6, "c5")
+tm1_down("INT", ax + UNIT_PITCH + 9, ay + 1.5, ay - 2.5)
+m5_down("INT", ax + UNIT_PITCH + 9, ay - 2.5, "c5")
+rect("m5", ax - 2.6, h_row + 5, ax - 0.3, h_row + 7, "A")
+m5_down("A", ax - 2.1, h_row + 7, "c5")
+rect("tm1", ax - 6.0, h_row + 8, ax + 1.0, h_row + 9.64, "H")
+tm1_down("H", ax - 5.18, h_row + 9.64, ay - 2.5)
+m5_down("H", ax - 5.18, ay - 2.5, "c5")
+
+# settling sink's capacitor, Miller capacitor
+bx = array_right + 5.2
+place(pcell("cmim", w=f"{CAP_BS}u", l=f"{CAP_BS}u"), bx, ay)
+m5_down("VSS", bx + 5, ay - 0.6, "c5")
+tm1_down("slow", bx + 15, ay + 1.5, ay - 2.5)
+m5_down("slow", bx + 15, ay - 2.5, "c5")
+cy = ay + CAP_BS + 4
+place(pcell("cmim", w=f"{CAP_CC}u", l=f"{CAP_CC}u"), bx, cy)
+rect("m5", bx - 2.4, cy + 5, bx - 0.3, cy + 7, "gate")
+m5_down("gate", bx - 2.0, cy + 7, "c5", width=0.8)
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+rx = bx + CAP_BS + 4.0
+place(pcell("rppd", w=f"{R_Z[0]}u", l=f"{R_Z[1]}u", b=0), rx, ay)
+drop("n1", "m1", rx + 0.5, ay - 0.28, "c5")
+z_top = ay + R_Z[1] + 0.28
+stack("cz", rx + 0.5, z_top, "m1", "tm1")
+rect("tm1", rx - 0.32, cy + 10, rx + 1.32, z_top + 0.82, "cz")
+rect("tm1", bx + CAP_CC - 2, cy + 10, rx + 1.32, cy + 11.64, "cz")
+
+# R_iso: segments side by side, joined alternately at top and bottom
+iso_x = rx + 3.0
+segment = pcell("rppd", w=f"{R_ISO[0]}u", l=f"{R_ISO[1]}u", b=0)
+for i in range(SEGMENTS):
+    place(segment, iso_x + 2.0 * i, ay)
+for i in range(SEGMENTS - 1):
+    x = iso_x + 2.0 * i
+    y = ay + R_ISO[1] + 0.13 if i % 2 == 0 else ay - 0.43
+    rect("m1", x + 0.02, y, x + 2.98, y + 0.3, f"iso{i + 1}")
+drop("SN", "m1", iso_x + 0.5, ay - 0.28, "c5")
+label("m1", "WE", iso_x + 2.0 * (SEGMENTS - 1) + 0.5, ay - 0.28)
+
+# ------------------------------------------------------------------------------
+# Risers between channels, tracks, port labels
+# ------------------------------------------------------------------------------
+# x of each net's Metal5 riser, near its pins
+# The risers run in parallel across every channel, so the switching pairs sit
+# together, away from SN, A and the OTA's high-impedance node n1, with quiet
+# nets between. Beside bleed_n, SN took a 9 fC kick when the settling sink
+# turned off, and beside smp, A took 8 fC at the sample edge.
+RISERS = {
+    "nd":      30,    "lim":     31,    "gate":    38,    "INT":     40,    "vclamp":  42,
+    "en_a":    45,    "en_b":    47,    "n1":      50,    "mid":     51.5,  "bleed_n": 53,
+    "bleed":   54,    "smp":     55.5,  "smp_b":   56.5,  "VREF":    57.5,  "SN":      58.5,
+    "A":       60.5,  "VSS":     62,    "H":       64,    "VOUT":    76,    "vg":      105.5,
+    "pb":      108,   "slow":    112,   "nbias":   113,
+}
+for net, x in RISERS.items():
+    channels = [c for c in CHANNELS if points.get((c, net))]
+    assert len(channels) > 1, net
+    ys = [track_y(c, net) for c in channels]
+    rect("m5", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(ys) + 0.15, net)
+    for channel in channels:
+        stack(net, x, track_y(channel, net), "m4", "m5")
+        points[channel, net].append(x)
+
+for (channel, net), xs in points.items():
+    y = track_y(channel, net)
+    x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+    if x2 - x1 < 0.5:
+        x2 = x1 + 0.5
+    rect("m4", x1, y - WIRE / 2, x2, y + WIRE / 2, net)
+
+PORTS = ["en_a", "hold", "bleed", "rst_b", "smp", "smp_b", "clamp", "nbias", "pbias",
+         "vclamp", "VREF", "VOUT"]
+for net in PORTS:
+    channel = next(c for c in CHANNELS if points.get((c, net)))
+    label("m4", net, min(points[channel, net]), track_y(channel, net))
+
+
+# ------------------------------------------------------------------------------
+# Wiring check
+# ------------------------------------------------------------------------------
+# Compare the nets drawn here with one another before the kit's decks run, so
+# that a short between two tracks names its nets.
+def check():
+    failures = 0
+    for layer, space in SPACINGS.items():
+        nets = {net: region.merged() for (lay, net), region in drawn.items() if lay == layer}
+        names = sorted(nets)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                near = nets[a].sized(int(space * 1000) - 1) & nets[b]
+                if not near.is_empty():
+                    box = near.bbox().to_dtype(layout.dbu)
+                    print(f"{layer}: {a} and {b} closer than {space} um near {box.center()}")
+                    failures += 1
+    return failures
+
+
+failures = check()
+os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+layout.write(sys.argv[1])
+box = top.dbbox()
+print(f"core: {box}, {failures} wiring conflicts")
+sys.exit(1 if failures else 0)
