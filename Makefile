@@ -10,10 +10,11 @@ JOBS    ?= $(shell nproc)
 CORNERS := tt_3v3_27 ss_3v0_m40 ff_3v6_85
 KIT     := $(PDK_ROOT)/ihp-sg13g2
 CONFIG  := signoff/horpot.toml
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
 
-.PHONY: all rtl sim sweep wake wake-mismatch test unit signoff core drc lvs pex model-check flow datasheet clean check-corner
+.PHONY: all rtl sim sweep wake wake-mismatch settle-count crossings test unit signoff core drc lvs pex model-check flow datasheet clean check-corner
 
 all: rtl
 
@@ -37,10 +38,10 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown corner '$(CORNER)'; choose one of: $(CORNERS)"; exit 2 ;; esac
 
-sim: check-corner rtl
+sim: check-corner rtl core
 	signoff sim $(CONFIG) frame --corner $(CORNER) --out build/sim/frame-$(CORNER)
 
-wake: check-corner rtl
+wake: check-corner rtl core
 	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim/wake-$(CORNER)
 
 # the wake bench over the offset run's 30 seeds, outside CI
@@ -52,11 +53,10 @@ settle-count: check-corner rtl
 	scripts/settle_count $(CORNER)
 
 # the short benches at the crossings of the ranges, outside CI
-.PHONY: crossings
 crossings:
 	scripts/crossings
 
-sweep: check-corner
+sweep: check-corner core
 	@$(PYTHON) scripts/sweep_points.py "$(IIN)" > /dev/null
 	signoff sim $(CONFIG) sweep --corner $(CORNER) --out build/sim/sweep-$(CORNER) \
 	  $$($(PYTHON) scripts/sweep_points.py "$(IIN)")
@@ -69,11 +69,12 @@ test: rtl unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl core
+	signoff run signoff/core.toml -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ------------------------------------------------------------------------------
-# Not built yet
+# Drawn core
 # ------------------------------------------------------------------------------
 core: build/gds/core.gds
 
@@ -84,6 +85,12 @@ build/gds/core.gds: layout/core.py
 drc lvs pex: build/gds/core.gds
 	signoff run signoff/core.toml --only $@ -j 2
 
+build/core_layout.png: build/gds/core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
+# ------------------------------------------------------------------------------
+# Not built yet
+# ------------------------------------------------------------------------------
 model-check:
 	@echo "error: the real-number model (make model-check) is not built yet; see signoff/pending"; exit 1
 
