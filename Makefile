@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
 
-.PHONY: all rtl sim sweep wake wake-mismatch settle-count crossings test unit signoff core drc lvs pex model-check flow datasheet clean check-corner
+.PHONY: all rtl sim sweep wake wake-mismatch settle-count crossings test unit rules signoff core drc lvs pex model-check flow datasheet clean check-corner
 
 all: rtl
 
@@ -64,7 +64,7 @@ sweep: check-corner core
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: rtl unit signoff
+test: rtl unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -84,6 +84,14 @@ build/gds/core.gds: layout/core.py
 
 drc lvs pex: build/gds/core.gds
 	signoff run signoff/core.toml --only $@ -j 2
+
+# LU.b and the wide-line spaces, measured by the project's own script. The
+# sign-off command takes figures only from simulations of a netlist, so this
+# step holds the two figures to their rows in signoff/core.toml.
+rules: build/gds/core.gds
+	$(PYTHON_EXE) layout/rules.py $< | tee build/rules.txt
+	awk '/^tie_distance_um = / { tie = $$3; seen++ } /^spacing_violations = / { bad = $$3; seen++ } \
+	  END { if (seen != 2 || tie > 20 || bad > 0) { print "rules: out of limits"; exit 1 } }' build/rules.txt
 
 build/core_layout.png: build/gds/core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@

@@ -149,6 +149,12 @@ inputs resolve the latches. Most of the VDD charge in the table is therefore
 this standing current, and the crowbar peak on top of it reached 0.74 mA at
 tt_3v3_27.
 
+The level shifter was then given weak cross-coupled NMOS, which keep the low
+node driven in either state. The same bench, run through ``signoff sim`` at the
+three corners, then gave 0.17 to 9.8 nA with one supply alone, and every
+supply-order row held (the design failures, 1.7). The tables above are from the
+level shifters before that change.
+
 With VDD_DIG alone, VDD is absent, hold is off, and nothing holds the electrode.
 The bench's ideal 50 nA source discharges C_dl, and WE falls about 236 mV below
 VREF in the millisecond. It returns to within 0.08 mV of the held level 300 us
@@ -224,6 +230,12 @@ both following frames read 15.7% to 71.7% FS high. The held output of the
 fourth frame after the 200 nA frame was 0.47 to 0.68 V, and that of the two
 frames after the short 0.48 to 0.81 V, near the bottom of the output range. Some
 of these swings may therefore be clipped, which would understate the error.
+
+The same error follows any step of the input current. A step from 200 to 50 nA
+moves the double layer by the change of the drop across R_iso + R_s, 18 mV on
+the nominal electrode, and recharging 220 pF passes about 4 pC, or about 80% of
+full scale, through the integrator over the next frame. The rows on these
+figures therefore stand as listed misses.
 
 4. Settle count
 ===============

@@ -20,12 +20,16 @@ The table below lists the findings of the architecture review.
 +=====+========================================+==========+========================================+==========================================+
 | R1  | The loop holds SN, so the electrode    | high     | Electrode range restated (R_s 10 to    | ``wake`` bench at 1 nA (100 kOhm, 1 nF)  |
 |     | relaxes through (R_iso + R_s) C_dl. A  |          | 100 kOhm, C_dl 100 pF to 1 nF), hold   | and 50 nA (10 kOhm, 100 pF), settled     |
-|     | 2 nF, 1 kOhm electrode with -2 mV of   |          | switch of 1 kOhm from SN to VREF,      | value from SN less I_in x R_iso, at      |
-|     | offset came within 1 mV only 190 us    |          | SETTLE[1:0] counts of 64 to 1280       | every corner: 24 to 27 us (row wake).    |
-|     | after hold release.                    |          | cycles before READY.                   | ``make wake-mismatch``, 30 seeds: 27 and |
-|     |                                        |          |                                        | 28 within 50 us at ss_3v0_m40 and        |
-|     |                                        |          |                                        | ff_3v6_85 (see S2). The per-code settle  |
-|     |                                        |          |                                        | run is not built yet (pending).          |
+|     | 2 nF, 1 kOhm electrode with -2 mV of   |          | switch of 1 kOhm from SN to VREF,      | value from SN less I_in x R_iso, every   |
+|     | offset came within 1 mV only 190 us    |          | SETTLE[1:0] counts of 64 to 1280       | corner, extracted core: 22.9 to 25.6 us  |
+|     | after hold release.                    |          | cycles before READY.                   | (row wake). ``make wake-mismatch``, 30   |
+|     |                                        |          |                                        | seeds, schematic: 30 of 30 at            |
+|     |                                        |          |                                        | ss_3v0_m40, 28 of 28 simulated at        |
+|     |                                        |          |                                        | ff_3v6_85 (two seeds stop at the         |
+|     |                                        |          |                                        | operating point, pending). ``make        |
+|     |                                        |          |                                        | settle-count`` at tt_3v3_27: first frame |
+|     |                                        |          |                                        | within 0.01% FS of the tenth for every   |
+|     |                                        |          |                                        | code (doc/abuse.rst).                    |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | R2  | Power-down current on the 1.2 V supply | high     | Latch clock gate at the CLK input,     | ``frame`` prints i_pd_vdd_na and         |
 |     | with CLK running: synchroniser flops   |          | enabled by EN and held on until the    | i_pd_dig_na apart from a transient with  |
@@ -33,15 +37,22 @@ The table below lists the findings of the architecture review.
 |     |                                        |          |                                        | sum). The flow's report_power comes with |
 |     |                                        |          |                                        | the flow (pending).                      |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
-| R3  | VDD present and VDD_DIG absent leaves  | high     | ``guard`` in the VDD domain forces the | Guard in the top level (``channel``);    |
-|     | the level-shifter latches undefined.   |          | power-down code below about 0.8 V.     | its block benches show the threshold     |
-|     |                                        |          |                                        | (0.61 to 0.82 V). The supply-order bench |
-|     |                                        |          |                                        | is not built yet (pending).              |
+| R3  | VDD present and VDD_DIG absent leaves  | high     | ``guard`` in the VDD domain forces the | ``supply_order`` bench, each supply      |
+|     | the level-shifter latches undefined.   |          | power-down code below about 0.8 V.     | alone for 1 ms in both orders, latches   |
+|     |                                        |          |                                        | started both ways, rows at both extreme  |
+|     |                                        |          |                                        | corners: the code held throughout; the   |
+|     |                                        |          |                                        | level shifters' crowbar of 0.55 mA was   |
+|     |                                        |          |                                        | found here and fixed (design failures,   |
+|     |                                        |          |                                        | 1.7).                                    |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | R4  | Overrange drives the regulating NMOS   | high     | Catch on INT (NMOS follower from       | Catch in ``integ``; OTA output clamp in  |
-|     | into triode, the OTA rails and the next|          | vclamp), OTA output clamped below      | ``ota``. The overrange frame bench is    |
-|     | reset kicks the electrode.             |          | VREF + 1.5 V.                          | not built yet (pending). Row drift       |
-|     |                                        |          |                                        | covers the catch's leakage.              |
+|     | into triode, the OTA rails and the     |          | vclamp), OTA output clamped below VREF | ``ota``. ``overrange`` bench at both     |
+|     | next reset kicks the electrode.        |          | + 1.5 V.                               | extreme corners: the loop stays closed,  |
+|     |                                        |          |                                        | but the first frame after a 200 nA frame |
+|     |                                        |          |                                        | or a short reads high by the electrode's |
+|     |                                        |          |                                        | own recharge, listed in                  |
+|     |                                        |          |                                        | ``signoff/pending``. Row drift covers    |
+|     |                                        |          |                                        | the catch's leakage.                     |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | R5  | A sample edge on the rising edge that  | medium   | clamp and smp come from falling-edge   | ``frame`` prints clamp_lag_ns and        |
 |     | also closes the reset loses up to 16%  |          | flops, so smp opens half a clock       | smp_rst_ns at the level-shifter outputs. |
@@ -74,11 +85,12 @@ short form with what was done.
 |     | by I_in, so the first frames read low. |          | over microseconds, so the loop has the | first window -0.006% and +0.004% FS with |
 |     |                                        |          | second half to recover.                | the sink, -2.0% and +0.012% FS without.  |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
-| S2  | The allowed OTA offset (1.5 mV at 3    | high     | Offset sum held under 1 mV; the wake   | Still open (``wake-offset-budget``). The |
-|     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from the | wake bench takes SN at the end, which    |
-|     | 50 us wake limit at the largest        |          | closed loop, not the record's end.     | the loop holds, less I_in x R_iso. The   |
-|     | electrode.                             |          |                                        | OTA offset sigma is 0.47 mV, so the      |
-|     |                                        |          |                                        | budget is not met.                       |
+| S2  | The allowed OTA offset (1.5 mV at 3    | high     | Offset sum held under 1 mV; the wake   | Six pair units a side and a smaller      |
+|     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from the | second stage (design failures, 2.11 and  |
+|     | 50 us wake limit at the largest        |          | closed loop, not the record's end.     | 2.12). ``make wake-mismatch`` over 30    |
+|     | electrode.                             |          | Fixed.                                 | seeds, schematic: 30 of 30 within 50 us  |
+|     |                                        |          |                                        | at ss_3v0_m40, 28 of 28 simulated at     |
+|     |                                        |          |                                        | ff_3v6_85.                               |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | S3  | With EN high at power-up, READY comes  | high     | After RST_N, hold stays on for one     | Fixed in ``rtl/seq.sv``: the count runs  |
 |     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at | in power-down with the clock gate open,  |

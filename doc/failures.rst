@@ -36,6 +36,14 @@ benches, on the schematic.
   The first kick device (1 um by 1 um) drove an elevenfold current overshoot.
   It was weakened to 0.5 um by 4 um; the overshoot was not measured again.
 
+1.7 Level shifters drew half a milliamp with VDD alone
+  Without VDD_DIG both inputs of each level shifter are low, so the low node of
+  its PMOS latch was driven by nothing and floated near half of VDD, and the
+  output buffers conducted. The channel drew 0.36 to 0.61 mA from VDD
+  (``supply_order`` bench). Weak cross-coupled NMOS now keep the low node
+  driven in either state: 0.17 to 9.8 nA with one supply alone, 3.8 ns of
+  delay at ss_3v0_m40.
+
 2. OTA and potentiostat
 =======================
 
@@ -235,3 +243,16 @@ benches, on the schematic.
   The wake record ended at 130 us, when the settling sink had only just faded,
   and SN still moved by a tenth of the band. The record now runs to 170 us,
   more than 40 us after the sink's control line falls.
+
+
+5. Layout
+=========
+
+5.1 Metal5 risers beside SN, A and n1
+  The risers between the channels run in parallel across the whole core. With
+  bleed_n beside SN and n1, and smp beside A, the extracted core put a 5.9 mV
+  spike on WE when the settling sink turned off (wake 54.8 us at ff_3v6_85)
+  and read 155 to 162 pA over a whole window at zero input. The switching
+  pairs now sit together, with quiet nets between them and SN, A and n1, and
+  the hold switch's SN drain drops to the channel below, away from the bleed
+  riser (wake 22.9 to 25.6 us, window 35 to 38 pA, extracted core).
