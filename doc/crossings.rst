@@ -86,3 +86,7 @@ change against the three corners is the INL at ss_3v6_m40, 0.166% FS against
 0.075% FS at the worst of the three, which is 55% of the limit. The clamp level vclamp
 spans 1.461 V at ff_wcs_27 to 1.774 V at ss_bcs_27, wider than the 1.609 to
 1.632 V over the three corners.
+
+The level shifters got their weak cross-coupled NMOS after this run (the design
+failures, 1.7), so their figures above are from the level shifters before that
+change. They were not run at the crossings again.

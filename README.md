@@ -28,38 +28,65 @@ The clamp of the CDS opens half a clock after the integrator's reset is released
 
 ## 2. Results
 
-Every figure below is from the schematic with the kit's devices and estimated wire loads; the core is not drawn yet, so no figure comes from an extracted layout, and the real-number model is not built. Each figure names the bench that made it in the sign-off run (`signoff run signoff/horpot.toml`, bench deck in `benches/`), and the worst corner over tt_3v3_27, ss_3v0_m40 and ff_3v6_85.
+The potentiostat, integrator and CDS core is drawn (`layout/core.py`) and every bench simulates its extraction (capacitance only), while the bias reference, the level shifters and the guard stay schematics with the kit's devices. The real-number model is not built yet. Each figure below comes from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/horpot.toml`, bench decks in `benches/`) over tt_3v3_27, ss_3v0_m40 and ff_3v6_85, and names its bench and worst corner. Only a last line of SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN with the items of `signoff/pending` open.
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.201 V | tt_3v3_27 | schematic | frame |
-| function (output swing, 50 nA) | 0.85 to 1.45 V | 1.093 to 1.333 V | ss_3v0_m40, ff_3v6_85 | schematic | frame |
-| inl | 0.3 % FS | 0.038 % FS | ff_3v6_85 | schematic | sweep |
-| drift (85 C) | +/-100 pA | 2.8 pA | ff_3v6_85 | schematic | drift |
-| we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | -6.84 to -3.72 mV | tt_3v3_27, VREF 0.3 V | schematic | offset |
-| wake | 50 us | 24.2 to 27.4 us | ss_3v0_m40 | schematic | wake |
-| power_active (channel, both supplies) | 0.35 mW | 0.122 mW | tt_3v3_27 | schematic | frame |
-| power_down (channel, both supplies) | 100 nA | 2.4 nA | tt_3v3_27 | schematic | frame |
-| seq_power_active (sequencer, 1.2 V) | 5 uW | 0.83 uW | tt_3v3_27 | schematic | seqsupply |
-| seq_power_down (sequencer, 1.2 V) | 40 nA | 40.3 nA, unmet | tt_3v3_27 | schematic | seqsupply |
-| drift_stretch (85 C) | +/-20 pA | 2.8 pA | ff_3v6_85 | schematic | drift |
-| noise_stretch | 200 uV rms | 533 uV rms, unmet | tt_3v3_27 | schematic, estimate from .noise plus kT/C | noise |
-| loop_stability | 45 deg | 64.6 deg | ss_3v0_m40, 50 nA | schematic | loop |
-| bias_startup | 10 us | 0.10 us | ss_3v0_m40 | schematic | startup |
+| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.175 V | tt_3v3_27 | extracted core | frame |
+| function (output swing, 50 nA) | 0.85 to 1.45 V | 1.075 to 1.297 V | ss_3v0_m40, ff_3v6_85 | extracted core | frame |
+| inl | 0.3 % FS | 0.067 % FS | ff_3v6_85 | extracted core | sweep |
+| drift (85 C) | +/-100 pA | 0.28 to 2.99 pA | ff_3v6_85 | extracted core | drift |
+| we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | -6.22 to -3.99 mV | tt_3v3_27, VREF 0.3 V | extracted core | offset |
+| wake | 50 us | 22.9 to 25.6 us | tt_3v3_27 | extracted core | wake |
+| power_active (channel, both supplies) | 0.35 mW | 0.122 mW | tt_3v3_27 | extracted core | frame |
+| power_down (channel, both supplies) | 100 nA | 2.42 nA | tt_3v3_27 | extracted core | frame |
+| active power, channel and sequencer (goal) | 0.35 mW | 0.123 mW | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
+| power-down current, channel and sequencer (goal) | 100 nA | 42.7 nA | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
+| drift_stretch (85 C) | +/-20 pA | 2.99 pA | ff_3v6_85 | extracted core | drift |
+| noise_stretch | 200 uV rms | 520 uV rms, unmet | tt_3v3_27 | extracted core, estimate from .noise plus kT/C | noise |
+| loop_stability (1 nA, 50 nA) | 45 deg | 53.8 deg | ss_3v0_m40, 50 nA | extracted core | loop |
+| bias_startup (band of 10%) | 10 us | 0.59 us | ss_3v0_m40 | schematic | startup |
 | model_agreement | +/-1 % FS | not built | | model | |
 | seq_bench, seq_reset, flow_* | | not built | | | |
 
-The frame bench sequences the channel with the sequencer's RTL in Icarus (d_cosim), because the synthesised standard cells cost about 12 s of CPU per simulated microsecond at transistor level. The rows power_active and power_down therefore hold the channel alone, and the seqsupply bench simulates the synthesised netlist at transistor level for its own 1.2 V current. Added together, active power is 0.123 mW and power-down current 42.7 nA at tt_3v3_27. The sequencer's power-down current is taken with RST_N low and CLK running, where the clock gate is shut as it is in power-down after the first settle count.
+The two goals are the specification's power figures. They add the sequencer's own 1.2 V figures (rows seq_power_active, 0.83 uW, and seq_power_down, 40.3 nA, from the seqsupply bench with the standard cells at transistor level) to the channel's, because the frame bench sequences the channel with the RTL.
 
-### 2.1 Electrode offset
+The project's own rows are listed below, from the same run.
 
-The offset row is judged over 30 fixed-seed mismatch samples at tt_3v3_27, at VREF 0.3 V and 0.6 V, as the mean less and plus three standard deviations. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. The sign-off run writes its table to `build/signoff/horpot/spec/table.md`.
+| row | limit | figure | worst corner | source | run |
+|---|---|---|---|---|---|
+| core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | 1.075 to 1.297 V | ss_3v0_m40 | extracted core | core (signoff/core.toml) |
+| window_zero (whole window at zero input, 85 C) | +/-100 pA | 34.6 to 38.4 pA | tt_3v3_27 | extracted core | drift |
+| loop_low_current (10 pA, 100 pA) | 45 deg | 42.0 deg, unmet | ss_3v0_m40, 10 pA | extracted core | loop |
+| supply order, code held, en_a | 0.3 V | 9.2 mV | ss_3v0_m40 | extracted core | supply_order |
+| supply order, WE against its held level | 1 mV | 0.081 mV | ff_3v6_85 | extracted core | supply_order |
+| supply order, current with one supply alone | 100 nA | 1.38 nA | tt_3v3_27 | extracted core | supply_order |
+| overrange_step (frame after 200 nA) | +/-0.3 % FS | +60.3 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
+| overrange_recover | 50 us | 116 us, unmet | ff_3v6_85 | extracted core | overrange |
+| overrange_short_step (frame after a short) | +/-0.3 % FS | +78.1 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
+| overrange_short_recover | 50 us | 193 us, unmet | ff_3v6_85 | extracted core | overrange |
+| latch_up_tie (LU.b) | 20 um | 11.1 um | | layout | make rules |
+| wide_line_spacing | 0 | 0 | | layout | make rules |
 
-The wake bench runs the 1 nA channel on the largest electrode (100 kOhm, 1 nF) and the 50 nA channel on the smallest (10 kOhm, 100 pF), and takes the settled electrode voltage as SN at the end of the record, which the loop holds, less I_in x R_iso. Its figure comes from devices without mismatch. The OTA's offset sigma is 0.47 mV, so three sigma plus the systematic offset and I_in x R_hold can exceed the 1 mV that the handover allows at the largest electrode. Outside CI, `make wake-mismatch` runs the wake bench over the offset run's 30 seeds: 27 of 30 were within 50 us at ss_3v0_m40 and 28 of 30 at ff_3v6_85, and every miss was the 1 nA channel on the largest electrode. That case stands in `signoff/pending`.
+The loop holds 45 degrees from 0.1 nA on the extracted core and from 0.2 nA on the schematic. Below that, Mn's transconductance puts the crossover under the zero of (R_iso + R_s) C_dl, and three attempts to hold the margin down to 10 pA failed (`doc/failures.rst`, 2.13). The first frame after an overrange or a short reads high by the charge that the double layer takes back through the integrator, which any step of the input current also gives (`doc/abuse.rst`). These rows stand in `signoff/pending`.
 
-### 2.2 Noise
+### 2.1 Core layout
 
-The noise estimate is the root sum of squares of the terms that the noise bench prints apart, at VOUT: thermal noise of R_iso and R_s on C_dl (321 uV), the OTA (195 uV), the sample switch's kT/C (80 uV), the clamp's kT/C (55 uV), the noise of vclamp held on H at clamp release (338 uV) and the follower in the hold phase (144 uV). The electrode's shot noise (224 uV at 50 nA over 100 us) is not included, because the bench's current source is noiseless. ngspice has no periodic noise analysis, so the figure is an estimate from `.noise` plus kT/C.
+The core is 151 um by 194 um (core.area_um2 = 29195) and carries 880 fF of extracted wiring capacitance (core.wiring_fF), from `signoff run signoff/core.toml`, which passes DRC, LVS and extraction. The input pair is a common-centroid row with a dummy at each end, the loads are interdigitated, C_int, C_a and C_hold are seven, one and four units of one 0.5 pF capacitor, and R_iso is ten equal segments. Extraction lowers the swing by about 5% at tt_3v3_27 against the schematic, mostly through wiring on INT and A. The picture below is written by `layout/png.py` from the GDS (`make build/core_layout.png`).
+
+![core layout](doc/core_layout.png)
+
+### 2.2 Electrode offset and wake-up over mismatch
+
+The offset row is judged over 30 fixed-seed mismatch samples at tt_3v3_27, at VREF 0.3 V and 0.6 V. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. The OTA's own offset (SN less VREF) has a sigma of 0.449 mV over the same samples on the schematic, against 0.4 mV in its budget, and a systematic part of -0.12 to -0.19 mV. Outside CI, `make wake-mismatch` ran the wake bench over 30 seeds on the schematic: 30 of 30 were within 50 us at ss_3v0_m40, and at ff_3v6_85 all 28 seeds that simulated were, while seeds 11 and 18 stopped at the operating point. The latter stand in `signoff/pending`.
+
+### 2.3 Noise
+
+The noise estimate is the root sum of squares of the terms that the noise bench prints apart, at VOUT: thermal noise of R_iso and R_s on C_dl (317 uV), the OTA (169 uV), the sample switch's kT/C (77 uV), the clamp's kT/C (55 uV), the noise of vclamp held on H at clamp release (335 uV) and the follower in the hold phase (141 uV). The electrode's shot noise (224 uV at 50 nA over 100 us) is not included, because the bench's current source is noiseless. ngspice has no periodic noise analysis, so the figure is an estimate from `.noise` plus kT/C. The potentiostat loop runs as its schematic in this bench, so that the electrode's share can be named device by device.
+
+### 2.4 Runs outside CI
+
+`doc/abuse.rst` holds the supply-order, overrange and settle-count runs, and `doc/crossings.rst` the short block benches at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives against the transistors), both on the schematic.
 
 ## 3. Pins
 
@@ -88,12 +115,12 @@ Two commands set up and run everything:
 
 ```
 make sim      # one frame of the whole channel at tt_3v3_27 (CORNER=ss_3v0_m40 for another corner)
-make test     # builds the sequencer from source, runs the unit tests and the sign-off run
+make test     # builds the sequencer and the core from source, runs the unit tests, the rule measure and both sign-off runs
 ```
 
-Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make wake-mismatch` (30 seeds, outside CI) and `make rtl`. The targets `make core drc lvs pex`, `make model-check`, `make flow` and `make datasheet` are not built yet and stop with a message.
+Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make core drc lvs pex`, `make rules`, `make rtl`, and, outside CI, `make wake-mismatch`, `make settle-count` and `make crossings`. The targets `make model-check`, `make flow` and `make datasheet` are not built yet and stop with a message.
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The tools yosys, ngspice, iverilog and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
+The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The sign-off command takes a command bench's figures only from a simulation of a netlist, so the two layout rules that `layout/rules.py` measures on the GDS are held by `make rules` and their rows stand open with a reason that starts with "tool:". The tools yosys, ngspice, iverilog, KLayout's Python module (`PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
 
 ## 5. Simulation cost
 
@@ -101,25 +128,26 @@ The table below records the CPU time of the whole-channel runs on this machine.
 
 | run | simulated time | CPU |
 |---|---|---|
-| frame, channel with the RTL sequencer | 458.5 us | 72 s at tt_3v3_27 (about 0.16 s per simulated us) |
-| wake, two channels on one sequencer | 130 us | about 60 s per corner |
+| frame, channel with the RTL sequencer | 458.5 us | about 70 s per corner (about 0.16 s per simulated us) |
+| wake, two channels on one sequencer | 170 us | about 60 s per corner |
+| overrange, channel with the RTL sequencer | 697 us | 190 to 310 s per corner |
 | seqsupply, standard cells at transistor level | 16 us | 167 s at tt_3v3_27 (about 10 s per simulated us) |
-| `make sim CORNER=ss_3v0_m40` | 458.5 us | 64 s of wall time |
-| `.ci/run` on a clean clone, 8 cores | | 2 min 55 s to 3 min 32 s of wall time over the last two runs (9 to 11 min of CPU) |
+| `.ci/run` on a clean clone, 8 cores | | 12 min 8 s of wall time, 42 min of CPU |
 
-The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner.
+The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner. The figures of the first two rows were measured on the first cut and not again.
 
 ## 6. Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the parents pstat, core, channel and horpot |
+| layout | the core's layout script, the rule measure and the picture writer |
 | rtl | the sequencer in SystemVerilog |
 | flow | the Yosys synthesis script |
 | benches | sign-off benches; benches/blocks holds the block design benches |
 | scripts | the line fit, the noise integral, the netlist writer and the hand-run helper |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | unit tests of the measurement code, with their inputs in tests/cases |
-| doc | the design review table and the design failure notes |
+| tests | unit tests of the measurement code, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc | the design review table, the design failure notes, the abuse and crossing runs, the layout picture |
 
 `build/rtl/seq.spice` is written by `make rtl` from the synthesised netlist by `scripts/seq_spice.py`, and is never committed.
