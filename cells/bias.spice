@@ -14,16 +14,27 @@ xmn1   nbias   nbias   VSS     VSS  sg13_hv_nmos  w=2u    l=4u    ng=1 $ unit si
 xmn2   pbias   nbias   src     VSS  sg13_hv_nmos  w=8u    l=4u    ng=4 $ four units, K = 4
 xmp1   nbias   pbias   VDD     VDD  sg13_hv_pmos  w=4u    l=4u    ng=1 $ unit source, so pbias mirrors 1:1
 xmp2   pbias   pbias   VDD     VDD  sg13_hv_pmos  w=4u    l=4u    ng=1 $ unit source, diode side
-xr1    src     VSS     VSS          rppd          w=1u    l=400u  b=0  $ 104 kOhm: 1 uA at tt into a 1 V drain
+xr1    src     VSS     VSS          rppd          w=1u    l=400u  b=0   $ 104 kOhm: 1 uA at tt into a 1 V drain
 
 * clamp level
-* The diode's well sits one PMOS drop above vclamp, which keeps VDD out of its
-* body effect. The body effect lifts the drop to 1.6 V, and the threshold's
-* shift over process and temperature offsets that of the reference current.
-xmp3   well    pbias   VDD     VDD  sg13_hv_pmos  w=12u   l=4u    ng=3 $ three units: 3 uA, recovers a re-clamp in 2 us
-xmp5   vclamp  vclamp  well    well sg13_hv_pmos  w=12u   l=4u    ng=3 $ sets the well 0.9 V above vclamp
-xmp4   VSS     VSS     vclamp  well sg13_hv_pmos  w=12u   l=17u   ng=3 $ 1.6 V at 3 uA, tt
-xc1    vclamp  VSS                  cap_cmim      w=36u   l=36u        $ 1.9 pF: holds vclamp when the clamp closes
+* The gate level is a resistor ratio times the weak-inversion drop of a second
+* beta multiplier, so it ignores the resistor corner. The main reference's
+* current cannot be used here, because it moves 15% with the resistor corner.
+* The follower's drop falls with temperature and takes back about a third of
+* the gate level's rise.
+xmq1   ng2     ng2     VSS     VSS  sg13_hv_nmos  w=20u   l=2u    ng=2  $ W/L 10 keeps 0.5 uA in weak inversion
+xmq2   casc    ng2     src2    VSS  sg13_hv_nmos  w=160u  l=2u    ng=16 $ eight units, 63 mV across xr2
+xmq3   pg2     nbias   casc    VSS  sg13_hv_nmos  w=40u   l=1u    ng=4  $ cascode: holds xmq2's drain near 0.2 V over VDD
+xmq4   ng2     pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=4u    ng=1  $ unit source, 0.5 uA
+xmq5   pg2     pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=4u    ng=1  $ unit source, diode side
+xr2    src2    VSS     VSS          rppd          w=1u    l=500u  b=0   $ 130 kOhm: 0.5 uA from the 63 mV
+xmq6   ng2     pbias   VDD     VDD  sg13_hv_pmos  w=1u    l=20u   ng=1  $ 50 nA trickle keeps the loop out of its zero state
+xmq7   vgate   pg2     VDD     VDD  sg13_hv_pmos  w=8u    l=4u    ng=2  $ two units into xr3
+xr3    vgate   VSS     VSS          rppd          w=1u    l=3773u b=0   $ 981 kOhm, 7.5 times xr2: 0.92 V at tt
+xc2    vgate   VSS                  cap_cmim      w=36u   l=36u         $ 1.9 pF: filters xr3's noise below 100 kHz
+xmq8   vclamp  pg2     VDD     VDD  sg13_hv_pmos  w=8u    l=4u    ng=2  $ two units, 1 uA standing in the follower
+xmf    VSS     vgate   vclamp  vclamp sg13_hv_pmos w=20u  l=2u   ng=2  $ wide, so the drop hardly follows its current
+xc1    vclamp  VSS                  cap_cmim      w=36u   l=36u         $ 1.9 pF: holds vclamp when the clamp closes
 
 * start-up
 xms1   kick    en_b    VDD     VDD  sg13_hv_pmos  w=0.3u  l=100u  ng=1 $ weak pull-up, a few hundred nA
@@ -35,5 +46,7 @@ xmd1   nbias   en_b    VSS     VSS  sg13_hv_nmos  w=1u    l=0.5u  ng=1 $ nbias t
 xmd2   pbias   en_a    VDD     VDD  sg13_hv_pmos  w=1u    l=0.5u  ng=1 $ pbias to VDD
 xmd3   kick    en_b    VSS     VSS  sg13_hv_nmos  w=1u    l=0.5u  ng=1 $ start-up held off
 xmd4   vclamp  en_b    VSS     VSS  sg13_hv_nmos  w=1u    l=0.5u  ng=1 $ vclamp to VSS
+xmd5   ng2     en_b    VSS     VSS  sg13_hv_nmos  w=1u    l=0.5u  ng=1 $ ng2 to VSS
+xmd6   pg2     en_a    VDD     VDD  sg13_hv_pmos  w=1u    l=0.5u  ng=1 $ pg2 to VDD
 
 .ends bias
