@@ -23,27 +23,28 @@ xr1    src     VSS     VSS          rppd          w=1u    l=400u  b=0   $ 104 kO
 * xrx turns the small difference between the drops of xmu and xmq1 into a
 * current into xmq1. It adds a part to the loop's drop that is nearly flat in
 * temperature, so the gate level rises by 2.5 mV/K and the follower takes back
-* 1.1 mV/K of it.
+* 1.1 mV/K of it. The loop's current noise reaches vgate through xr3 with a
+* gain of about seven, so its PMOS sources are long and vgate carries xc2.
 xmq1   ng2     ng2     VSS     VSS  sg13_hv_nmos  w=20u   l=2u    ng=2  $ W/L 10 keeps 0.6 uA in weak inversion
 xmq2   casc    ng2     src2    VSS  sg13_hv_nmos  w=160u  l=2u    ng=16 $ eight units, 72 mV across xr2
 xmq3   pg2     nbias   casc    VSS  sg13_hv_nmos  w=40u   l=1u    ng=4  $ cascode: holds xmq2's drain near 0.2 V over VDD
-xmq4   ng2     pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=4u    ng=1  $ unit source, 0.38 uA at tt
-xmq5   pg2     pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=4u    ng=1  $ unit source, diode side
+xmq4   ng2     pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=16u   ng=1  $ unit source, 0.38 uA at tt, long against flicker
+xmq5   pg2     pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=16u   ng=1  $ unit source, diode side
 xr2    src2    VSS     VSS          rppd          w=1u    l=730u  b=0   $ 190 kOhm: 0.38 uA, so the branch total stays at 2.7 uA
-xmq8   u       pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=4u    ng=1  $ unit source into xmu and xrx
+xmq8   u       pg2     VDD     VDD  sg13_hv_pmos  w=4u    l=16u   ng=1  $ unit source into xmu and xrx
 xmu    VSS     VSS     u       u    sg13_hv_pmos  w=20u   l=4u    ng=2  $ wide: 70 mV over ng2, which tracks it over process
 xrx    u       ng2     VSS          rppd          w=1u    l=1123u b=0   $ 292 kOhm: 0.24 uA into xmq1, 0.64 of the loop current
-xmq6   vgate   pg2     VDD     VDD  sg13_hv_pmos  w=8u    l=4u    ng=2  $ two units into xr3
-xr3    vgate   VSS     VSS          rppd          w=1u    l=4670u b=0   $ 1.21 MOhm, 6.4 times xr2: 0.92 V at tt
-xc2    vgate   VSS                  cap_cmim      w=36u   l=36u         $ 1.9 pF: filters xr3's noise below 100 kHz
-xmq7   vclamp  pg2     VDD     VDD  sg13_hv_pmos  w=8u    l=4u    ng=2  $ two units standing in the follower
+xmq6   vgate   pg2     VDD     VDD  sg13_hv_pmos  w=8u    l=16u   ng=2  $ two units into xr3
+xr3    vgate   VSS     VSS          rppd          w=1u    l=4685u b=0   $ 1.22 MOhm, 6.4 times xr2: 0.92 V at tt
+xc2    vgate   VSS                  cap_cmim      w=50u   l=50u         $ 3.7 pF: rolls the loop's noise off above 35 kHz
+xmq7   vclamp  pg2     VDD     VDD  sg13_hv_pmos  w=8u    l=16u   ng=2  $ two units standing in the follower
 xmf    VSS     vgate   vclamp  vclamp sg13_hv_pmos w=20u  l=2u   ng=2  $ wide, so the drop hardly follows its current
 xc1    vclamp  VSS                  cap_cmim      w=36u   l=36u         $ 1.9 pF: holds vclamp when the clamp closes
 
 * start-up of the clamp-level loop
 xmk1   kick2   en_b    VDD     VDD  sg13_hv_pmos  w=0.3u  l=100u  ng=1 $ as xms1
 xmk2   kick2   vclamp  VSS     VSS  sg13_hv_nmos  w=2u    l=1u    ng=1 $ vclamp: ng2 and vgate sit near threshold at some corners
-xmk3   pg2     kick2   VSS     VSS  sg13_hv_nmos  w=0.5u  l=4u    ng=1 $ pulls pg2 down until running
+xmk3   pg2     kick2   VSS     VSS  sg13_hv_nmos  w=0.3u  l=100u  ng=1 $ weak, so that the kick does not overcharge xc2
 
 * start-up
 xms1   kick    en_b    VDD     VDD  sg13_hv_pmos  w=0.3u  l=100u  ng=1 $ weak pull-up, a few hundred nA
