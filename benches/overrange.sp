@@ -87,16 +87,18 @@ sshort   we_short  0  fault 0  short
 * ==============================================================================
 * Each channel has its own 1 kOhm from VREF, so the short does not reach the
 * other channel through a shared pin resistance.
-xch_over   vdd vdd_dig 0 vref_over we_over vout_over en_d hold_d bleed_d rst_d clamp_d smp_d channel
+xch_over   vdd vdd_dig 0 vref_over pin_over vout_over en_d hold_d bleed_d rst_d clamp_d smp_d channel
 rvref_over vref_src vref_over 1k
+vpin_over  pin_over we_over 0
 rs_over    we_over cdl_over {rs}
 cdl_over   cdl_over 0 {cdl}
 gin_over   cdl_over 0 fault 0 150n  $ 200 nA in all during the fault
 iin_over   cdl_over 0 50n
 cout_over  vout_over 0 5p
 
-xch_short   vdd vdd_dig 0 vref_short we_short vout_short en_d hold_d bleed_d rst_d clamp_d smp_d channel
+xch_short   vdd vdd_dig 0 vref_short pin_short vout_short en_d hold_d bleed_d rst_d clamp_d smp_d channel
 rvref_short vref_src vref_short 1k
+vpin_short  pin_short we_short 0
 rs_short    we_short cdl_short {rs}
 cdl_short   cdl_short 0 {cdl}
 iin_short   cdl_short 0 50n
@@ -104,6 +106,7 @@ cout_short  vout_short 0 5p
 
 .control
 save v(we_over) v(we_short) v(vref_over) v(vref_short) v(vout_over) v(vout_short)
++    i(vpin_over) i(vpin_short)
 +    v(xch_over.rst_ls) v(xch_over.clamp_ls) v(xch_over.smp_ls)
 tran 100n 697u
 
@@ -140,6 +143,20 @@ let over_step_pct_fs       = (over_swing_after_v - over_swing_before_v) / over_s
 let over_step_later_pct_fs = (over_swing_later_v - over_swing_before_v) / over_swing_before_v * 100
 print over_swing_before_v over_swing_after_v over_step_pct_fs over_step_later_pct_fs
 
+* overrange: readout against the charge through the WE pin
+* The double layer recharges through R_iso + R_s after the step, so the pin
+* really carries more charge in the next frames. Each frame's swing is compared
+* with its own pin charge, scaled by the second frame's ratio.
+meas tran over_q_2 integ i(vpin_over) from=$&t_clamp_2 to=$&t_smp_2
+meas tran over_q_4 integ i(vpin_over) from=$&t_clamp_4 to=$&t_smp_4
+meas tran over_q_5 integ i(vpin_over) from=$&t_clamp_5 to=$&t_smp_5
+let over_pin_step_pct       = (over_q_4 / over_q_2 - 1) * 100
+let over_pin_step_later_pct = (over_q_5 / over_q_2 - 1) * 100
+let over_step_charge_pct_fs       = (over_swing_after_v / over_swing_before_v - over_q_4 / over_q_2) * 100
+let over_step_charge_later_pct_fs = (over_swing_later_v / over_swing_before_v - over_q_5 / over_q_2) * 100
+print over_q_2 over_q_4 over_q_5 over_pin_step_pct over_pin_step_later_pct
+print over_step_charge_pct_fs over_step_charge_later_pct_fs
+
 * overrange: electrode during and after the fault
 let over_offset = abs(v(we_over) - v(vref_over)) * 1e3
 meas tran over_we_fault_mv max over_offset from=$&t_fault_from to=$&t_fault_to
@@ -171,6 +188,20 @@ let short_swing_later_v  = short_top_5 - short_held_5
 let short_step_pct_fs       = (short_swing_after_v - short_swing_before_v) / short_swing_before_v * 100
 let short_step_later_pct_fs = (short_swing_later_v - short_swing_before_v) / short_swing_before_v * 100
 print short_swing_before_v short_swing_after_v short_step_pct_fs short_step_later_pct_fs
+
+* short: readout against the charge through the WE pin
+* The discharged double layer returns about ten times full scale through the pin
+* in the first frame after the short, so that frame is itself out of range and
+* the second frame after the short is the first to be judged.
+meas tran short_q_2 integ i(vpin_short) from=$&t_clamp_2 to=$&t_smp_2
+meas tran short_q_4 integ i(vpin_short) from=$&t_clamp_4 to=$&t_smp_4
+meas tran short_q_5 integ i(vpin_short) from=$&t_clamp_5 to=$&t_smp_5
+let short_pin_step_pct       = (short_q_4 / short_q_2 - 1) * 100
+let short_pin_step_later_pct = (short_q_5 / short_q_2 - 1) * 100
+let short_step_charge_pct_fs       = (short_swing_after_v / short_swing_before_v - short_q_4 / short_q_2) * 100
+let short_step_charge_later_pct_fs = (short_swing_later_v / short_swing_before_v - short_q_5 / short_q_2) * 100
+print short_q_2 short_q_4 short_q_5 short_pin_step_pct short_pin_step_later_pct
+print short_step_charge_pct_fs short_step_charge_later_pct_fs
 
 * short: electrode during and after the fault
 let short_offset = abs(v(we_short) - v(vref_short)) * 1e3

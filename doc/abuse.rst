@@ -12,8 +12,8 @@ electrode between 50 nA frames. The settle-count run (``benches/settle_count.sp`
 through ``make settle-count``) compares the first frame after each settle count
 with the tenth.
 
-Every figure below is from the schematic with the kit's devices. No figure comes
-from an extracted layout. The supply-order and overrange figures come from
+Every figure below is from the schematic with the kit's devices, except those
+of section 3.4, which come from the extracted core. The supply-order and overrange figures come from
 ``signoff sim`` on a copy of the configuration that lists both benches, and the
 settle-count figures from ``make settle-count``. All runs used the same state of
 ``cells/``, which held uncommitted changes to ``cds``, ``integ``, ``ota`` and
@@ -236,6 +236,60 @@ moves the double layer by the change of the drop across R_iso + R_s, 18 mV on
 the nominal electrode, and recharging 220 pF passes about 4 pC, or about 80% of
 full scale, through the integrator over the next frame. The rows on these
 figures therefore stand as listed misses.
+
+3.4 Readout against the pin charge
+----------------------------------
+
+A 0 V source in series with each channel's WE pin measures the charge that
+passes the pin in each frame's window, from clamp release to the sample. A
+frame's error against its own pin charge is its swing less the second frame's
+swing scaled by the ratio of the pin charges, in % FS. The table below gives
+these figures from ``signoff sim`` of the overrange bench on the extracted core
+(bias, level shifters and guard schematic).
+
++-----------------------------------------------+------------+-----------+
+| figure                                        | ss_3v0_m40 | ff_3v6_85 |
++===============================================+============+===========+
+| 200 nA, fourth frame, pin charge, % over FS   | +60.5      | +51.1     |
++-----------------------------------------------+------------+-----------+
+| 200 nA, fourth frame against its charge, % FS | -0.16      | -12.8     |
++-----------------------------------------------+------------+-----------+
+| 200 nA, fifth frame, pin charge, % over FS    | +1.26      | +0.57     |
++-----------------------------------------------+------------+-----------+
+| 200 nA, fifth frame against its charge, % FS  | -0.014     | -0.002    |
++-----------------------------------------------+------------+-----------+
+| short, fourth frame, pin charge, % over FS    | +1036      | +2077     |
++-----------------------------------------------+------------+-----------+
+| short, fifth frame, pin charge, % over FS     | +49.0      | +113      |
++-----------------------------------------------+------------+-----------+
+| short, fifth frame against its charge, % FS   | -0.11      | -76.8     |
++-----------------------------------------------+------------+-----------+
+
+The reading follows the pin charge within 0.16% FS wherever that charge stays
+below about 160% of full scale at ss_3v0_m40 and 138% at ff_3v6_85, where the
+output reaches the bottom of its range (0.50 V held). The loop therefore stays
+closed through both faults, and what the next frames show is the charge that
+the electrode itself returns.
+
+3.5 Attempts
+------------
+
+Three attempts were made on the overrange rows (``doc/failures.rst``, 2.14).
+None is kept, so the four rows stay in the pending list.
+
+3.6 Reaching the rows
+---------------------
+
+For the first frame after a 200 nA frame to read within 0.3% FS, the double
+layer's recharge must be over within the 8 us between the end of the fault and
+the next clamp release. Even with R_iso cut to 1 Ohm, so that the loop holds WE
+itself, the step of dI R_s on C_dl decays with R_s C_dl (4.4 us on the nominal
+electrode), and the fourth frame read +1.0% FS at ss_3v0_m40 on the schematic.
+After the short, C_dl loses 0.3 to 0.6 V, and only a channel that could drive
+about 0.5 mA into 1 kOhm would prevent it. The two step rows therefore ask more
+than the electrode allows with the frame timing of the specification. The two
+recovery rows need an R_iso well below 50 kOhm, which already leaves the loop
+at 24 degrees at 100 pA.
 
 4. Settle count
 ===============

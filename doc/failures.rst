@@ -44,6 +44,23 @@ benches, on the schematic.
   driven in either state: 0.17 to 9.8 nA with one supply alone, 3.8 ns of
   delay at ss_3v0_m40.
 
+1.8 Clamp level at the passive crossings
+  The diode that set vclamp ran on the reference current, which moves 15% with
+  the resistor corner, and its drop moved 0.1 V with the MOS corner. The
+  sign-off corners pair the two so that they cancel, but the crossings add
+  them: 1.461 V at ff_wcs_27 and 1.774 V at ss_bcs_27. vclamp is now a wide
+  PMOS follower on a gate level that a resistor ratio takes from a second,
+  weak-inversion beta multiplier, so it ignores the resistor corner: 1.525 to
+  1.671 V at the seven corners.
+
+1.9 Clamp level too warm, then too noisy
+  The first gate level rose 2.0 mV/K and gave 1.494 V at ss_3v0_m40. A small
+  current from the difference between a PMOS and an NMOS drop, fed into the
+  loop, flattened it to 1.45 mV/K. That loop then put 479 uV on vclamp in the
+  noise bench, against 335 uV before. Its PMOS sources were lengthened to
+  16 um and the gate level got 3.7 pF, which gave 284 uV. The stronger first
+  kick then overshot vclamp to 2.4 V, and a kick of 0.3 by 100 um replaced it.
+
 2. OTA and potentiostat
 =======================
 
@@ -140,6 +157,29 @@ benches, on the schematic.
     mirrors mismatch by about 15%. Mirrors of 60 um2 for 0.3 nA took 300 us at
     tt and more than 600 us at ss to start, so the first frames after a short
     settle count would carry up to 0.2 nA of error.
+
+2.14 Frames after an overrange, three attempts
+  After a 200 nA frame the first 50 nA frame reads 38 to 60% FS high, and WE
+  needs 79 to 116 us to come back within 1 mV. After a 1 kOhm short the
+  figures are 20 to 78% FS and 183 to 193 us (overrange bench, extracted core).
+  The reading follows the charge that passes the WE pin within 0.16% FS while
+  that charge stays in range, so the loop stays closed and the error is the
+  double layer's own recharge through R_iso + R_s. Three changes were tried at
+  ss_3v0_m40 on the schematic and none was kept.
+
+  * R_iso of 50 kOhm brought the recovery after the 200 nA frame to 33.9 us and
+    the second frame after it to +0.03% FS, but the first still read +29.2%
+    FS, the short's recovery took 121 us, and the loop fell to 24 degrees at
+    100 pA and 10.5 degrees at 10 pA.
+  * One frame skipped after the fault, as a sequencer with an overrange flag
+    would give, is the fifth frame of the bench: +1.25% FS at ss_3v0_m40 and
+    +0.57% at ff_3v6_85 after the 200 nA frame, and +49% and +36% after the
+    short (extracted core). Two frames would be needed, and the flag is a
+    change of the architecture.
+  * R_iso of 1 Ohm held WE within 0.7 mV through the 200 nA frame and gave
+    +1.0% FS in the first frame after it. After the short the first frame read
+    +67% FS and WE came back in 60.9 us. The loop fell to 12.5 degrees at 1 nA
+    on the smallest electrode.
 
 3. Integrator and CDS
 =====================
