@@ -368,7 +368,7 @@ tap_drop("VDD", p1, p1.x - 1.0, "c3")
 p2 = Row("pmosHV", row_y["p2"], row_height["p2"], "c4", "c5")
 p2.x = 0.6
 dummy(p2, "ota.xm1", "left")
-for unit in "abbaabbaabba":
+for unit in "abbaabbaabbaabba":
     name = "ota.xm1" if unit == "a" else "ota.xm2"
     mos(p2, name, "VREF" if unit == "a" else "SN", "n1" if unit == "a" else "nd", "tail")
 dummy(p2, "ota.xm1", "right")
