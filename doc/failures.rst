@@ -181,6 +181,16 @@ benches, on the schematic.
     +67% FS and WE came back in 60.9 us. The loop fell to 12.5 degrees at 1 nA
     on the smallest electrode.
 
+2.15 Eight pair units on the extracted core
+  With six pair units a side the OTA's offset sigma was 0.449 mV, above its
+  budget of 0.4 mV. The pair now has eight units a side, drawn as a
+  common-centroid row of sixteen with a dummy at each end. Over the 30 samples
+  at tt_3v3_27 the sigma is 0.365 mV on the schematic and 0.305 mV on the
+  extracted core. The extra gate and drain capacitance lowers the extracted
+  50 nA margin from 53.8 to 47.6 degrees at ss_3v0_m40 (48.3 at tt_3v3_27,
+  48.4 at ff_3v6_85), and the margin at 10 pA rises from 42.0 to 44.3 degrees
+  at ss_3v0_m40.
+
 3. Integrator and CDS
 =====================
 
