@@ -31,6 +31,10 @@ $(RTL_OUT) &: rtl/seq.sv flow/synth.ys scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py build/rtl/seq.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice seq build/rtl/seq.spice
 	iverilog -g2012 -o build/rtl/seq.vvp rtl/seq.sv
 
+# the stock OpenROAD flow, from a fresh folder on every run
+flow:
+	scripts/flow
+
 # ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
@@ -101,9 +105,6 @@ build/core_layout.png: build/gds/core.gds layout/png.py
 # ------------------------------------------------------------------------------
 model-check:
 	@echo "error: the real-number model (make model-check) is not built yet; see signoff/pending"; exit 1
-
-flow:
-	@echo "error: the sequencer's OpenROAD flow (make flow) is not built yet; see signoff/pending"; exit 1
 
 datasheet:
 	@echo "error: the datasheet generator (make datasheet) is not built yet; see signoff/pending"; exit 1

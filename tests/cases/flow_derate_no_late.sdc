@@ -1,0 +1,3 @@
+current_design seq
+create_clock -name clk -period 1000.0000 [get_ports {clk}]
+set_timing_derate -early 0.9500
