@@ -1,0 +1,66 @@
+=======================
+horpot sequencer flow
+=======================
+
+1. Design
+=========
+
+The frame sequencer is placed and routed on sg13g2_stdcell by the stock
+OpenROAD flow for ihp-sg13g2. ``make flow`` runs it through ``scripts/flow`` in
+an empty folder under ``build/flow`` and prints the figures of the rows
+flow_setup, flow_hold, flow_violations and flow_derate. The sign-off bench
+``flow`` runs the same script. A run takes about 90 s of wall time on three
+cores.
+
+The flow reads ``rtl/seq.sv`` through its SystemVerilog front end and times it
+at 1 MHz. All three Liberty views come from the PDK, because the platform's
+copies are an older revision. The flow repairs at the slow and fast corners and
+also loads the typical one, which serves only the power-down leakage.
+
+2. Settings
+===========
+
+The settings that differ from the platform's defaults are listed below.
+
+=====================  ==========================  ===========================================
+setting                value                       reason
+=====================  ==========================  ===========================================
+corners                slow, fast, typical         slack at slow and fast, leakage at typical
+clock                  1000 ns                     1 MHz CLK
+derate                 0.95 early, 1.05 late       on-chip variation
+port delays            200 ns max, 0 min           a fifth of the period for the host
+output load            20 fF                       level-shifter inputs
+clock tree             8 sinks, 100 um buffers     Liberty limits the fanout to 8
+hold margin            0.1 ns                      repair beyond the bare check
+tracks                 0.48 um by 0.42 um          the cells' own grid
+fill                   fill_1 and fill_2 only      no decap cells, which would leak in power-down
+=====================  ==========================  ===========================================
+
+The port delays time EN and RST_N as if they were synchronous to CLK, which is
+stricter than their use.
+
+3. Results
+==========
+
+The routed sequencer gives the figures below, from ``signoff sim`` of the flow
+bench. Slack is taken at each corner after extraction, and the derate is read
+back from the final SDC.
+
+================================  ==========  ========  =========
+figure                            limit       result    corner
+================================  ==========  ========  =========
+setup slack                       0 ns min    298.9 ns  slow
+hold slack                        0 ns min    0.147 ns  fast
+setup slack                       none        299.4 ns  fast
+hold slack                        none        0.426 ns  slow
+routing violations                0 max       0         none
+derate                            5 % min     5 %       none
+leakage, EN low, fill included    none        37.8 nA   typical
+================================  ==========  ========  =========
+
+The block holds 211 logic cells, 7 of them hold buffers, on a die of 132.7 um
+by 132.7 um. The leakage is report_power's figure from the typical Liberty at
+1.2 V, and stands beside the 40.3 nA that the seqsupply bench measures on the
+standard cells at transistor level. The flow's own KLayout DRC and its LVS were
+not run. The KLayout deck reports whole-area density errors on a block this
+small, and the flow's LVS fails as installed.
