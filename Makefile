@@ -106,8 +106,20 @@ build/core_layout.png: build/gds/core.gds layout/png.py
 model-check:
 	@echo "error: the real-number model (make model-check) is not built yet; see signoff/pending"; exit 1
 
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# from the last sign-off runs in build/signoff; DATASHEET_DIR=build/datasheet
+# leaves doc/ untouched
+DATASHEET_DIR ?= doc
+
 datasheet:
-	@echo "error: the datasheet generator (make datasheet) is not built yet; see signoff/pending"; exit 1
+	@test -f build/signoff/horpot/report.json || { echo "error: no sign-off run in build/signoff; run make signoff first"; exit 1; }
+	mkdir -p $(DATASHEET_DIR)
+	$(PYTHON) scripts/plots.py build/signoff/horpot/spec $(DATASHEET_DIR)
+	$(PYTHON) scripts/datasheet.py build/signoff $(DATASHEET_DIR)/datasheet.rst
+	@test "$(DATASHEET_DIR)" = doc || cp doc/core_layout.png $(DATASHEET_DIR)/
 
 clean:
 	rm -rf build

@@ -85,8 +85,11 @@ cready ready 0  10f
 cvalid valid 0  10f
 
 .control
-save v(vout) v(xch.rst_ls) v(xch.clamp_ls) v(xch.smp_ls) i(vvdd) i(vdig)
+save v(vout) v(we) v(xch.rst_ls) v(xch.clamp_ls) v(xch.smp_ls) i(vvdd) i(vdig)
 tran 100n 458.5u
+
+* waveforms for the datasheet
+wrdata frame_wave.txt v(vout) v(we) v(xch.rst_ls) v(xch.clamp_ls) v(xch.smp_ls)
 
 * frame edges at the level-shifter outputs
 meas tran t_rst_fall   when v(xch.rst_ls)=1.5 fall=1
