@@ -62,6 +62,18 @@ sweep: check-corner core
 	  $$($(PYTHON) scripts/sweep_points.py "$(IIN)")
 
 # ------------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------------
+# the model bench at one corner, then the fitted model alone over the input
+# range at the four corners of the electrode range
+model-check: check-corner core
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER)
+	mkdir -p build/model
+	$(PYTHON) model/record.py build/sim/model-$(CORNER)/spec/model/$(CORNER)/command.log \
+	  $(CORNER) build/model/record-$(CORNER).txt
+	$(PYTHON) scripts/model_inl.py build/model/record-$(CORNER).txt | tee build/model/inl-$(CORNER).txt
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test: rtl unit rules signoff
@@ -99,9 +111,6 @@ build/core_layout.png: build/gds/core.gds layout/png.py
 # ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
-model-check:
-	@echo "error: the real-number model (make model-check) is not built yet; see signoff/pending"; exit 1
-
 flow:
 	@echo "error: the sequencer's OpenROAD flow (make flow) is not built yet; see signoff/pending"; exit 1
 
