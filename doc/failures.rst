@@ -295,6 +295,13 @@ benches, on the schematic.
   more than 40 us after the sink's control line falls.
 
 
+4.13 Model electrode started at VREF
+  The first fit at tt_3v3_27 read -0.373% FS against the transistors, because
+  the model's electrode started settled at VREF while the loop holds SN at VREF
+  plus the OTA offset. About 29 fC then relaxed onto INT during the window. The
+  electrode now starts settled at the SN level of its own phase, which gives
+  +0.090% FS.
+
 5. Layout
 =========
 
