@@ -43,12 +43,13 @@ module seq (
   logic        gclk;
 
   // Input clock gate
-  // The gate stays open until the power-down entry has finished, so the
-  // synchroniser and the state machine see EN fall, and after reset until
-  // the electrode has had one settle count on hold. It is shut during reset.
+  // The gate stays open until the power-down entry has finished and both
+  // synchroniser flops are low, so a short EN pulse is never left half-way
+  // in the synchroniser, and after reset until the electrode has had one
+  // settle count on hold. It is shut during reset.
   clock_gate u_gate (
     .clk    (clk),
-    .enable (rst_n & (en | first | (state != OFF))),
+    .enable (rst_n & (en | en_meta | en_sync | first | (state != OFF))),
     .gclk   (gclk)
   );
 
