@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
 
-.PHONY: all rtl sim sweep wake wake-mismatch settle-count crossings test unit rules signoff core drc lvs pex model-check flow datasheet clean check-corner
+.PHONY: all rtl seq-bench reset-test sim sweep wake wake-mismatch settle-count crossings test unit rules signoff core drc lvs pex model-check flow datasheet clean check-corner
 
 all: rtl
 
@@ -34,6 +34,14 @@ $(RTL_OUT) &: rtl/seq.sv flow/synth.ys scripts/seq_spice.py
 # the stock OpenROAD flow, from a fresh folder on every run
 flow:
 	scripts/flow
+
+# the testbench around the real-number model, and the reset test of the RTL
+# and the synthesised netlist
+seq-bench:
+	scripts/seq_bench
+
+reset-test: rtl
+	scripts/reset_test
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -68,7 +76,7 @@ sweep: check-corner core
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: rtl unit rules signoff
+test: rtl unit rules seq-bench reset-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
