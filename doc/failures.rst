@@ -313,3 +313,13 @@ benches, on the schematic.
   pairs now sit together, with quiet nets between them and SN, A and n1, and
   the hold switch's SN drain drops to the channel below, away from the bleed
   riser (wake 22.9 to 25.6 us, window 35 to 38 pA, extracted core).
+
+6. Sequencer
+============
+
+6.1 Stale EN synchroniser after a short EN pulse
+  The clock gate shut as soon as EN was low and the state machine was off, so
+  an EN pulse of one or two cycles could stay in the synchroniser. The next
+  wake then started an edge early, or with an en_a pulse of two cycles before
+  the real wake (52 failed checks in the sequencer's testbench). The gate now
+  stays open until both synchroniser flops are low.
