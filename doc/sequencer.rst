@@ -74,4 +74,9 @@ the rising edge, gives 221 failed checks.
 
 The clock gate's latch takes EN without synchronisation, so an EN edge close to
 a rising edge of CLK could pass a runt pulse on the gated clock. A zero-delay
-logic simulation cannot show this, and it was not simulated.
+logic simulation cannot show this, and it was not simulated. The gate's enable can change
+asynchronously only through EN while the state machine is off and both
+synchroniser flops are low. In that state every flop but the synchroniser's
+first stage already holds its next value, so a runt pulse can only upset that
+first stage, which the second stage resolves. This argument has not been
+checked by a timing or gate-level simulation, and the item stays open.
