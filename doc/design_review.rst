@@ -47,16 +47,24 @@ The table below lists the findings of the architecture review.
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | R4  | Overrange drives the regulating NMOS   | high     | Catch on INT (NMOS follower from       | Catch in ``integ``; OTA output clamp in  |
 |     | into triode, the OTA rails and the     |          | vclamp), OTA output clamped below VREF | ``ota``. ``overrange`` bench at both     |
-|     | next reset kicks the electrode.        |          | + 1.5 V.                               | extreme corners: the loop stays closed,  |
-|     |                                        |          |                                        | but the first frame after a 200 nA frame |
-|     |                                        |          |                                        | or a short reads high by the electrode's |
-|     |                                        |          |                                        | own recharge, listed in                  |
+|     | next reset kicks the electrode.        |          | + 1.5 V.                               | extreme corners: the loop stays closed   |
+|     |                                        |          |                                        | and each later frame reads the charge    |
+|     |                                        |          |                                        | through the WE pin within 0.16% FS while |
+|     |                                        |          |                                        | it is in range, but the first frame      |
+|     |                                        |          |                                        | after a 200 nA frame or a short reads    |
+|     |                                        |          |                                        | high by the electrode's own recharge.    |
+|     |                                        |          |                                        | Three attempts (design failures, 2.14)   |
+|     |                                        |          |                                        | and the rows stay in                     |
 |     |                                        |          |                                        | ``signoff/pending``. Row drift covers    |
 |     |                                        |          |                                        | the catch's leakage.                     |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | R5  | A sample edge on the rising edge that  | medium   | clamp and smp come from falling-edge   | ``frame`` prints clamp_lag_ns and        |
 |     | also closes the reset loses up to 16%  |          | flops, so smp opens half a clock       | smp_rst_ns at the level-shifter outputs. |
-|     | FS through level-shifter skew.         |          | before rst rises.                      | The sequencer's own bench is pending.    |
+|     | FS through level-shifter skew.         |          | before rst rises.                      | The sequencer's testbench (row           |
+|     |                                        |          |                                        | seq_bench) checks every edge of the      |
+|     |                                        |          |                                        | frame, and the planted fault that moves  |
+|     |                                        |          |                                        | clamp and smp to the rising edge fails   |
+|     |                                        |          |                                        | it.                                      |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | R6  | The CDS load took the swing the rows   | medium   | 4 pF of cap_cmim on INT in total (C_int| Rows function and function_tt; the sweep |
 |     | assume.                                |          | 3.5 pF, C_a 0.5 pF), loss to VOUT 8%   | prints the gain (24.1 mV/nA at tt).      |
@@ -96,9 +104,12 @@ short form with what was done.
 |     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at | in power-down with the clock gate open,  |
 |     |                                        |          | the start of the first wake.           | or is added to the first wake.           |
 |     |                                        |          |                                        | ``benches/blocks/frame_powerup.sp`` at   |
-|     |                                        |          |                                        | tt_3v3_27 (VREF ramped from 0 V, EN high,|
-|     |                                        |          |                                        | SETTLE 1): first swing 1.20114 V against |
-|     |                                        |          |                                        | 1.20107 V from a settled start.          |
+|     |                                        |          |                                        | tt_3v3_27 (VREF ramped from 0 V, EN      |
+|     |                                        |          |                                        | high, SETTLE 1): first swing 1.20114 V   |
+|     |                                        |          |                                        | against 1.20107 V from a settled start.  |
+|     |                                        |          |                                        | The sequencer's testbench checks the     |
+|     |                                        |          |                                        | extra count in power-down and in the     |
+|     |                                        |          |                                        | wake.                                    |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 
 1.3 Review of the first transistor cut
@@ -114,9 +125,11 @@ each.
 +=====+========================================+==========+========================================+==========================================+
 | L1  | Mn's transconductance follows the      | medium   | Three attempts failed (standing        | Project row ``loop_low_current`` at 10   |
 |     | input, so the loop margin falls below  |          | current returned into INT, a larger    | pA and 100 pA over the electrode box,    |
-|     | 45 degrees under about 0.2 nA on the   |          | R_iso, and the standing current with a | listed in ``signoff/pending``. The loop  |
-|     | smallest electrode (16 degrees at      |          | release kick on INT; see the design    | is stated stable from 0.2 nA.            |
-|     | 10 pA).                                |          | failures, 2.13). Not fixed.            |                                          |
+|     | 45 degrees under about 0.2 nA on the   |          | R_iso, and the standing current with a | listed in ``signoff/pending``: 44.3      |
+|     | smallest electrode (16 degrees at 10   |          | release kick on INT; see the design    | degrees at 10 pA at ss_3v0_m40 on the    |
+|     | pA).                                   |          | failures, 2.13). Not fixed.            | extracted core, met at the other         |
+|     |                                        |          |                                        | corners. The loop is stated stable from  |
+|     |                                        |          |                                        | 0.1 nA on the extracted core.            |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | L2  | The drift row takes the leakage slope  | medium   | Leakage slope kept as the drift        | Project row ``window_zero`` on the       |
 |     | alone, while the whole window at zero  |          | figure. Half-size dummy switches on A  | ``drift`` bench at 85 C, every corner.   |
