@@ -126,9 +126,11 @@ cout_high  vout_high 0 5p
 * Power-down holds each electrode at VREF less I_in (R_iso + R_s). The
 * operating point of both channels failed for a few mismatch samples and fell
 * back to ngspice's transient solution, which left a 1 nF electrode 150 mV
-* short. The electrodes get that value as a starting guess, and the DC solver
-* more iterations.
+* short. The electrodes, WE and SN get their power-down values as a starting
+* guess, and the DC solver more iterations.
 .nodeset v(cdl_low)={vref - iin_low*(rs_low + 100k)} v(cdl_high)={vref - iin_high*(rs_high + 100k)}
+.nodeset v(we_low)={vref - iin_low*100k} v(we_high)={vref - iin_high*100k}
+.nodeset v(xcore_low.xpstat.sn)={vref} v(xcore_high.xpstat.sn)={vref}
 
 .control
 save v(en) v(we_low) v(we_high) v(xcore_low.xpstat.sn) v(xcore_high.xpstat.sn) v(hold_ls_low) v(bleed_low) i(vrep)

@@ -93,12 +93,14 @@ short form with what was done.
 |     | by I_in, so the first frames read low. |          | over microseconds, so the loop has the | first window -0.006% and +0.004% FS with |
 |     |                                        |          | second half to recover.                | the sink, -2.0% and +0.012% FS without.  |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
-| S2  | The allowed OTA offset (1.5 mV at 3    | high     | Offset sum held under 1 mV; the wake   | Six pair units a side and a smaller      |
-|     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from the | second stage (design failures, 2.11 and  |
-|     | 50 us wake limit at the largest        |          | closed loop, not the record's end.     | 2.12). ``make wake-mismatch`` over 30    |
-|     | electrode.                             |          | Fixed.                                 | seeds, schematic: 30 of 30 within 50 us  |
-|     |                                        |          |                                        | at ss_3v0_m40, 28 of 28 simulated at     |
-|     |                                        |          |                                        | ff_3v6_85.                               |
+| S2  | The allowed OTA offset (1.5 mV at 3    | high     | Offset sum held under 1 mV; the wake   | Eight pair units a side and a smaller    |
+|     | sigma) plus I_in x R_hold breaks the   |          | bench takes its settled value from the | second stage (design failures, 2.11,     |
+|     | 50 us wake limit at the largest        |          | closed loop, not the record's end.     | 2.12 and 2.15). ``make wake-mismatch``   |
+|     | electrode.                             |          | Fixed.                                 | over 30 seeds, schematic: 30 of 30       |
+|     |                                        |          |                                        | within 50 us at ss_3v0_m40, 28 of 28     |
+|     |                                        |          |                                        | simulated at ff_3v6_85, where two seeds  |
+|     |                                        |          |                                        | find no operating point (listed in       |
+|     |                                        |          |                                        | ``signoff/pending``).                    |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | S3  | With EN high at power-up, READY comes  | high     | After RST_N, hold stays on for one     | Fixed in ``rtl/seq.sv``: the count runs  |
 |     | before C_dl has charged from 0 V.      |          | more settle count, in power-down or at | in power-down with the clock gate open,  |

@@ -302,6 +302,28 @@ benches, on the schematic.
   electrode now starts settled at the SN level of its own phase, which gives
   +0.090% FS.
 
+4.14 Operating point of the wake bench over mismatch
+  Over the 30 mismatch seeds at ff_3v6_85 two or three samples found no
+  operating point, and which ones changed with every change of the netlist.
+  Newton iteration, gmin stepping, source stepping and the transient fallback
+  all ended with nodes at NaN, and every sample at that corner also failed
+  plain Newton iteration. A ramp of the supplies from zero reached the same
+  power-down state as a solved sample within 5 mV on every node but the
+  electrode, so the circuit has no second state there. Three bench changes
+  were tried and not kept: gmin stepping first (solved the two samples, failed
+  two others), a supply ramp from zero with the operating point taken
+  unpowered (moved the 100 pF electrode's wake time by up to 0.15 us, because
+  the bias well, VOUT and the electrode had not reached their DC values before
+  EN), and the KLU solver (more than 15 times slower). Starting guesses for WE
+  and SN at their power-down values are kept: with them 30 of 30 seeds solve
+  at ss_3v0_m40 and 28 of 30 at ff_3v6_85, where seeds 15 and 29 stop on a
+  singular matrix at an internal node of R_iso's rppd model. A shunt of 1 TOhm
+  on every node (rshunt) solved those two (23.7 to 24.8 us) and moved the
+  other ff_3v6_85 seeds by at most 0.26 us, but at ss_3v0_m40 it moved four
+  seeds' 100 pF electrode from about 23 us to 0 us (never out of the 1 mV
+  band), and 1 fS instead left a seed's operating point unsolved. The shunt
+  changes the circuit's answer at -40 C, so it was not kept.
+
 5. Layout
 =========
 

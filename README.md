@@ -115,12 +115,12 @@ Two commands set up and run everything:
 
 ```
 make sim      # one frame of the whole channel at tt_3v3_27 (CORNER=ss_3v0_m40 for another corner)
-make test     # builds the sequencer and the core from source, runs the unit tests, the rule measure and both sign-off runs
+make test     # builds the sequencer and the core from source, runs the unit tests, the rule measure, the testbench, the reset test and both sign-off runs
 ```
 
-Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make core drc lvs pex`, `make rules`, `make rtl`, and, outside CI, `make wake-mismatch`, `make settle-count` and `make crossings`. The targets `make model-check`, `make flow` and `make datasheet` are not built yet and stop with a message.
+Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make core drc lvs pex`, `make rules`, `make rtl`, `make model-check CORNER=tt_3v3_27` (the model bench and the model's linearity record), `make seq-bench`, `make reset-test`, `make flow` (the sequencer through the stock OpenROAD flow) and `make datasheet` (writes `doc/datasheet.rst` and its curves from the last sign-off run in `build/signoff`), and, outside CI, `make wake-mismatch`, `make settle-count` and `make crossings`.
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The sign-off command takes a command bench's figures only from a simulation of a netlist, so the two layout rules that `layout/rules.py` measures on the GDS are held by `make rules` and their rows stand open with a reason that starts with "tool:". The tools yosys, ngspice, iverilog, KLayout's Python module (`PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
+The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The sign-off command takes a command bench's figures only from a simulation of a netlist, so the two layout rules that `layout/rules.py` measures on the GDS are held by `make rules` and their rows stand open with a reason that starts with "tool:". The tools yosys, ngspice, iverilog, the OpenROAD flow under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
 
 ## 5. Simulation cost
 
@@ -143,11 +143,13 @@ The standard-cell sequencer alone at transistor level costs about 12 s of CPU pe
 | cells | one hand-written SPICE subcircuit per block, and the parents pstat, core, channel and horpot |
 | layout | the core's layout script, the rule measure and the picture writer |
 | rtl | the sequencer in SystemVerilog |
-| flow | the Yosys synthesis script |
+| model | the real-number model of the channel and the macro, its fit bench and the linearity record |
+| tb | the sequencer's testbench, the reset test and the model's own benches |
+| flow | the Yosys synthesis script and the OpenROAD flow's configuration, constraints and report hook |
 | benches | sign-off benches; benches/blocks holds the block design benches |
-| scripts | the line fit, the noise integral, the netlist writer and the hand-run helper |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| scripts | the line fit, the noise integral, the netlist writer, the flow, testbench and reset-test commands, the plots and the datasheet writer |
+| signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | unit tests of the measurement code, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc | the design review table, the design failure notes, the abuse and crossing runs, the layout picture |
+| doc | the datasheet, the design review table, the design failure notes, the abuse, crossing, model, sequencer and flow documents, the curves and the layout picture |
 
 `build/rtl/seq.spice` is written by `make rtl` from the synthesised netlist by `scripts/seq_spice.py`, and is never committed.
