@@ -9,7 +9,9 @@
 .include cells/channel.spice
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .param iin=50n rs=20k cdl=220p
-.option method=gear maxord=2 reltol=1e-4
+* One run stopped on a timestep too small at a level shifter's output while
+* VDD_DIG rose, so the truncation error is taken tighter than the default.
+.option method=gear maxord=2 reltol=1e-4 trtol=3
 
 * vdd_first 1 ramps VDD first, 0 ramps VDD_DIG first. latch_x 1 starts every
 * level shifter's node x high and y low, 0 the other way round.

@@ -324,6 +324,13 @@ benches, on the schematic.
   band), and 1 fS instead left a seed's operating point unsolved. The shunt
   changes the circuit's answer at -40 C, so it was not kept.
 
+4.15 Supply-order run stopped while VDD_DIG rose
+  With the new clamp-level generator, the supply-order run at tt_3v3_27 with
+  VDD first and the latches started high stopped on a timestep too small at a
+  level shifter's output, 11 us into VDD_DIG's ramp. The bench now takes the
+  truncation error three times tighter (trtol=3), and all twelve runs finish
+  with the rows met.
+
 5. Layout
 =========
 

@@ -42,25 +42,26 @@ stricter than their use.
 3. Results
 ==========
 
-The routed sequencer gives the figures below, from ``signoff sim`` of the flow
-bench. Slack is taken at each corner after extraction, and the derate is read
-back from the final SDC.
+The routed sequencer gives the figures below, from the flow bench of the
+sign-off run in CI. Slack is taken at each corner after extraction, and the
+derate is read back from the final SDC.
 
 ================================  ==========  ========  =========
 figure                            limit       result    corner
 ================================  ==========  ========  =========
-setup slack                       0 ns min    298.9 ns  slow
-hold slack                        0 ns min    0.147 ns  fast
+setup slack                       0 ns min    298.8 ns  slow
+hold slack                        0 ns min    0.141 ns  fast
 setup slack                       none        299.4 ns  fast
-hold slack                        none        0.426 ns  slow
+hold slack                        none        0.430 ns  slow
 routing violations                0 max       0         none
 derate                            5 % min     5 %       none
-leakage, EN low, fill included    none        37.8 nA   typical
+leakage, EN low, fill included    none        39.0 nA   typical
 ================================  ==========  ========  =========
 
-The block holds 211 logic cells, 7 of them hold buffers, on a die of 132.7 um
-by 132.7 um. The leakage is report_power's figure from the typical Liberty at
-1.2 V, and stands beside the 40.3 nA that the seqsupply bench measures on the
+The block holds 237 cells besides fill (25 flops, 30 timing-repair buffers, 7 of
+them for hold, and 10 clock-tree cells), with 3237 um2 of cell area at 35%
+utilisation. The leakage is report_power's figure from the typical Liberty at
+1.2 V, and stands beside the 39.1 nA that the seqsupply bench measures on the
 standard cells at transistor level. The flow's own KLayout DRC and its LVS were
 not run. The KLayout deck reports whole-area density errors on a block this
 small, and the flow's LVS fails as installed.
