@@ -41,7 +41,9 @@ Every figure is from the schematic with the kit's devices. No figure comes from
 an extracted layout. The figures come from ``make crossings`` and
 ``scripts/crossings tt_3v3_27 ss_3v0_m40 ff_3v6_85`` on the clamp-level
 generator of the design failures, 1.8, and on the level shifters with their
-weak cross-coupled NMOS (1.7).
+weak cross-coupled NMOS (1.7). The OTA then had six pair units a side. The
+eight-unit pair of 2.15 lowers the 50 nA margin by about 6 degrees at the
+corners and was not run at the crossings.
 
 2.2 Figures
 -----------
