@@ -352,3 +352,11 @@ benches, on the schematic.
   wake then started an edge early, or with an en_a pulse of two cycles before
   the real wake (52 failed checks in the sequencer's testbench). The gate now
   stays open until both synchroniser flops are low.
+
+6.2 EN synchroniser on the free clock
+  To take EN out of the clock gate's enable, the two synchroniser flops were
+  moved to the free-running CLK and the enable built from flops alone. The
+  testbench and the reset test passed (0 failed checks, 0 unknown outputs), but
+  the sequencer drew 83.2 nA in power-down with CLK running (seqsupply bench,
+  tt_3v3_27), against 39.1 nA before and the 60 nA of its share. The change was
+  not kept, and the gate's asynchronous enable stays open.
