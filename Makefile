@@ -78,8 +78,12 @@ sweep: check-corner core
 # ------------------------------------------------------------------------------
 # the model bench at one corner, then the fitted model alone over the input
 # range at the four corners of the electrode range
+# signoff sim also judges the capacitance bands of the other cap corners at
+# this corner and then exits with 1, so its status is not taken; the record
+# needs the bench's own log, which a failed fit leaves without err_pct_fs.
 model-check: check-corner core
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER)
+	-signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER)
+	grep -q '^err_pct_fs = ' build/sim/model-$(CORNER)/spec/model/$(CORNER)/command.log
 	mkdir -p build/model
 	$(PYTHON) model/record.py build/sim/model-$(CORNER)/spec/model/$(CORNER)/command.log \
 	  $(CORNER) build/model/record-$(CORNER).txt

@@ -363,6 +363,20 @@ def write(build, out_path):
             model_rows.append([name] + [f"{per_corner[c][name]:.5g}" if name in per_corner[c] else "none"
                                         for c in corners])
         lines += table(["figure"] + corners, model_rows) + [""]
+        records = sorted((build.parent / "model").glob("inl-*.txt"))
+        if records:
+            lines += ["The model's linearity records (``make model-check``, 0 to 50 nA in 0.5 nA",
+                      "steps, first frame after the wake and the settle count) are listed below.", ""]
+            record_rows = []
+            for path in records:
+                corner = path.stem.removeprefix("inl-")
+                figures = printed_figures(path)
+                for name, value in sorted(figures.items()):
+                    record_rows.append([corner, name, f"{value:.5g}"])
+            lines += table(["corner", "figure", "value"], record_rows) + [""]
+        else:
+            lines += ["No linearity record of the model was found beside this run, so",
+                      "``make model-check`` was not run for this datasheet.", ""]
     else:
         lines += ["The real-number model is not built yet, so this section is empty.", ""]
 

@@ -62,7 +62,7 @@ The project's own rows are listed below, from the same run.
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | 1.074 to 1.296 V | ss_3v0_m40 | extracted core | core (signoff/core.toml) |
+| core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | 1.074 to 1.296 V | ss_3v0_m40, ff_3v6_85 | extracted core | core (signoff/core.toml) |
 | window_zero (whole window at zero input, 85 C) | +/-100 pA | 34.7 to 37.6 pA | tt_3v3_27 | extracted core | drift |
 | loop_low_current (10 pA, 100 pA) | 45 deg | 44.3 deg, unmet | ss_3v0_m40, 10 pA | extracted core | loop |
 | model_c_eff (one band a cap corner) | 4.0 to 4.4, 4.4 to 4.84, 3.6 to 3.96 pF | 4.148, 4.546, 3.750 pF | | extracted core | model |
@@ -73,7 +73,7 @@ The project's own rows are listed below, from the same run.
 | model_vclamp | 1.5 to 1.7 V | 1.538 to 1.637 V | ss_3v0_m40 | schematic bias, extracted core | model |
 | supply order, code held, en_a | 0.3 V | 9.0 mV | ss_3v0_m40 | extracted core | supply_order |
 | supply order, WE against its held level | 1 mV | 0.081 mV | ff_3v6_85 | extracted core | supply_order |
-| supply order, current with one supply alone | 100 nA | 1.38 nA | tt_3v3_27 | extracted core | supply_order, signoff sim |
+| supply order, current with one supply alone | 100 nA | 1.39 nA | tt_3v3_27 | extracted core | supply_order |
 | overrange_step (frame after 200 nA) | +/-0.3 % FS | +60.3 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
 | overrange_recover | 50 us | 78.7 us, unmet | ss_3v0_m40 | extracted core | overrange |
 | overrange_short_step (frame after a short) | +/-0.3 % FS | +70.0 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
@@ -149,7 +149,7 @@ The table below records the CPU time of the whole-channel runs on this machine.
 | wake, two channels on one sequencer | 170 us | about 60 s per corner |
 | overrange, channel with the RTL sequencer | 697 us | 190 to 310 s per corner |
 | seqsupply, standard cells at transistor level | 16 us | 167 s at tt_3v3_27 (about 10 s per simulated us) |
-| `.ci/run` on a clean clone, 8 cores | | 12 min 8 s of wall time, 42 min of CPU |
+| `.ci/run` on a clean clone, 8 cores | | 13 min 31 s of wall time, 46 min of CPU |
 
 The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner. The figures of the first two rows were measured on the first cut and not again.
 
