@@ -360,3 +360,12 @@ benches, on the schematic.
   the sequencer drew 83.2 nA in power-down with CLK running (seqsupply bench,
   tt_3v3_27), against 39.1 nA before and the 60 nA of its share. The change was
   not kept, and the gate's asynchronous enable stays open.
+
+  Two more arrangements were tried on the same bench. The first stage alone on
+  the free clock, as a flop, drew 62.3 nA. As a latch open while CLK is high
+  (sg13g2_dlhrq_1), so that en_meta moves only while the gate's own latch is
+  closed, it drew 56.7 nA, within the share, and the reset test gave 0 unknown
+  outputs. But an EN edge while CLK is high then passes half a cycle earlier,
+  so the wake starts one edge sooner than the testbench expects (476 failed
+  checks). The frame table does not fix that latency, so the latch remains the
+  candidate once its latency is stated and checked.
