@@ -13,24 +13,24 @@ xm5   tail   pb     VDD    VDD  sg13_hv_pmos  w=40u   l=4u    ng=10  $ tail 10 u
 * input pair and load
 * The pair's body sits on VDD. The body effect lifts the tail by about 0.6 V,
 * which keeps the pair saturated above the long NMOS loads at VREF 0.3 V.
-xm1a  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3   $ eight units a side, 480 um2: 0.30 mV sigma
-xm1b  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm1c  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm1d  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm1e  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm1f  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm1g  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm1h  n1     inp    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm2a  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3   $ matched to xm1
-xm2b  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm2c  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm2d  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm2e  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm2f  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm2g  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm2h  nd     inn    tail   VDD  sg13_hv_pmos  w=30u   l=2u    ng=3
-xm3   nd     nd     VSS    VSS  sg13_hv_nmos  w=6u    l=16u   ng=2   $ strong inversion: gm a fifth of the pair's
-xm4   n1     nd     VSS    VSS  sg13_hv_nmos  w=6u    l=16u   ng=2   $ matched to xm3
+xm1a  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3   $ eight units a side, 720 um2: 0.24 mV sigma
+xm1b  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm1c  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm1d  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm1e  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm1f  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm1g  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm1h  n1     inp    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm2a  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3   $ matched to xm1
+xm2b  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm2c  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm2d  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm2e  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm2f  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm2g  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm2h  nd     inn    tail   VDD  sg13_hv_pmos  w=45u   l=2u    ng=3
+xm3   nd     nd     VSS    VSS  sg13_hv_nmos  w=9u    l=24u   ng=2   $ strong inversion, gm a fifth of the pair's; 216 um2 for 0.15 mV
+xm4   n1     nd     VSS    VSS  sg13_hv_nmos  w=9u    l=24u   ng=2   $ matched to xm3
 
 * second stage
 xm6   out    n1     VSS    VSS  sg13_hv_nmos  w=3u    l=2u    ng=2   $ near the loads' current density: small systematic offset

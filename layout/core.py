@@ -19,10 +19,10 @@ SIZES = {
     "ota.xmb1":     ("nmosHV", 4,   4,   2),
     "ota.xmb2":     ("pmosHV", 8,   4,   2),
     "ota.xm5":      ("pmosHV", 40,  4,   10),
-    "ota.xm1":      ("pmosHV", 30,  2,   3),
-    "ota.xm2":      ("pmosHV", 30,  2,   3),
-    "ota.xm3":      ("nmosHV", 6,   16,  2),
-    "ota.xm4":      ("nmosHV", 6,   16,  2),
+    "ota.xm1":      ("pmosHV", 45,  2,   3),
+    "ota.xm2":      ("pmosHV", 45,  2,   3),
+    "ota.xm3":      ("nmosHV", 9,   24,  2),
+    "ota.xm4":      ("nmosHV", 9,   24,  2),
     "ota.xm6":      ("nmosHV", 3,   2,   2),
     "ota.xm7":      ("pmosHV", 40,  4,   10),
     "ota.xm8":      ("pmosHV", 4,   4,   1),
@@ -56,6 +56,7 @@ SIZES = {
 }
 CAP_UNIT = 18.2          # C_int, C_a and C_hold units, um
 CAP_CC   = 24            # Miller capacitor, um
+CAP_F    = 8             # feedforward capacitor around Mn, um
 CAP_BS   = 26            # settling sink's capacitor, um
 R_ISO    = (1, 39)       # w and l of each segment, um
 SEGMENTS = 10
@@ -300,7 +301,7 @@ ROWS = [("n0", 0.3,  "c1"),
         ("n1", 4.5,  "c2"),
         ("n2", 10,   "c3"),
         ("p1", 8,    "c4"),
-        ("p2", 10,   "c5")]
+        ("p2", 15,   "c5")]
 row_y, row_height = {}, {}
 y = 0.0
 for name, height, channel in ROWS:
@@ -468,10 +469,20 @@ place(pcell("cmim", w=f"{CAP_CC}u", l=f"{CAP_CC}u"), bx, cy)
 rect("m5", bx - 2.4, cy + 5, bx - 0.3, cy + 7, "gate")
 m5_down("gate", bx - 2.0, cy + 7, "c5", width=0.8)
 
+# feedforward capacitor beside the settling sink's, bottom plate on SN, top
+# plate on the gate
+fx = bx + CAP_BS + 2.0
+place(pcell("cmim", w=f"{CAP_F}u", l=f"{CAP_F}u"), fx, ay)
+m5_down("SN", fx + 2.0, ay - 0.6, "c5")
+gate_x = fx + CAP_F + 2.0
+rect("tm1", fx + CAP_F - 1.64, ay + CAP_F / 2 - 0.82, gate_x + 0.82, ay + CAP_F / 2 + 0.82, "gate")
+stack("gate", gate_x, ay + CAP_F / 2, "m5", "tm1")
+m5_down("gate", gate_x, ay + CAP_F / 2, "c5", width=0.5)
+
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
-rx = bx + CAP_BS + 4.0
+rx = gate_x + 2.5
 place(pcell("rppd", w=f"{R_Z[0]}u", l=f"{R_Z[1]}u", b=0), rx, ay)
 drop("n1", "m1", rx + 0.5, ay - 0.28, "c5")
 z_top = ay + R_Z[1] + 0.28
