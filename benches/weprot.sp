@@ -1,0 +1,46 @@
+* horpot leakage of the WE protection at 85 C
+
+* ==============================================================================
+* weprot.sp
+* Current that the WE protection drives into the core's WE
+* ==============================================================================
+
+.include cells/weprot.spice
+
+.param vdd=3.3 vdd_dig=1.2 vref=0.5
+
+* The default gmin of 1e-12 S sits across every junction and would add pA of
+* its own at these potentials, so it is set far below the figures.
+.option gmin=1e-15
+
+* The protection has no control input and no bias, so active, power-down and
+* VDD_DIG absent leave its nets at the same potentials: VDD up, VREF driven,
+* WE at VREF less I_in x R_iso (in power-down hold keeps SN at VREF and the
+* electrode's current still crosses R_iso). One figure covers all three.
+
+* supplies
+vvdd   vdd       0         {vdd}
+vvref  vref_src  0         {vref}
+rvref  vref_src  vref      1k
+
+* WE at VREF less 5.5 mV, the largest drop of 50 nA across R_iso at rppd wcs
+xprot0 vdd 0 vref pad0 we0 weprot
+vwe0   we0       0         {vref - 5.5m}
+
+* WE at VREF, the electrode at zero current
+xprot1 vdd 0 vref pad1 we1 weprot
+vwe1   we1       0         {vref}
+
+.control
+op
+
+* i(v) is the current from the protection's WE into the source
+let leak_pa      = i(vwe0)*1e12
+let leak_zero_pa = i(vwe1)*1e12
+let shield_uv    = (v(xprot0.shield) - v(vref))*1e6
+print leak_pa
+print leak_zero_pa
+print shield_uv
+.endc
+
+.end
