@@ -7,6 +7,7 @@
 
 .include cells/core.spice
 .include cells/pstat.spice
+.include cells/weprot.spice
 
 .param vdd=3.3 vdd_dig=1.2 vref=0.5 iin=50n
 .param rs=10k cdl=100p
@@ -15,6 +16,10 @@
 * copy by grounding Mn's gate for AC. A 1 A test current into SN of each copy
 * gives the closed and opened impedance, and T = Z_open / Z_closed - 1
 * (Blackman). The reset switch holds INT at VDD in both copies.
+
+* The electrode meets the bond pad, and the WE protection stands between the
+* pad and the core. The pad is 80 um of TopMetal2 over the substrate, 31 fF
+* from the kit's typical capacitance table (3.233 aF/um2 and 31.175 aF/um).
 
 * supplies and controls
 vdd    vdd    0    {vdd}
@@ -30,7 +35,9 @@ vclmp  clamp  0    {vdd}
 xb1    vdd    0    en     nb1    pb1    vc1    bias
 xc1    vdd    0    en     hold   0      rstb   smp    smpb   clamp  nb1    pb1    vc1    vr     we1    vout1  core
 cout1  vout1  0    5p
-rs1    we1    dl1  {rs}
+xprot1 vdd    0    vr     pad1   we1   weprot
+xpad1  pad1   0    cparasitic  c=31f
+rs1    pad1   dl1  {rs}
 cdl1   dl1    0    {cdl}
 iin1   dl1    0    {iin}
 itest1 0      xc1.xpstat.sn  dc 0  ac 1
@@ -39,7 +46,9 @@ itest1 0      xc1.xpstat.sn  dc 0  ac 1
 xb2    vdd    0    en     nb2    pb2    vc2    bias
 xc2    vdd    0    en     hold   0      rstb   smp    smpb   clamp  nb2    pb2    vc2    vr     we2    vout2  core
 cout2  vout2  0    5p
-rs2    we2    dl2  {rs}
+xprot2 vdd    0    vr     pad2   we2   weprot
+xpad2  pad2   0    cparasitic  c=31f
+rs2    pad2   dl2  {rs}
 cdl2   dl2    0    {cdl}
 iin2   dl2    0    {iin}
 itest2 0      xc2.xpstat.sn  dc 0  ac 1
