@@ -6,6 +6,7 @@
 
 .include cells/core.spice
 .include cells/pstat.spice
+.include cells/weprot.spice
 
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .param iscale=50n
@@ -32,6 +33,8 @@ vsmpb   smpb_src  0       pwl(0 0       105.5u  0       105.505u {vdd})
 * ==============================================================================
 * Channel at zero input
 * ==============================================================================
+* Each channel meets its electrode through the WE protection and the bond
+* pad, 31 fF as in the loop bench.
 rvref0  vref_src  vref0   1k
 ren0    en_src    en0     1k
 rhold0  hold_src  hold0   1k
@@ -43,7 +46,9 @@ rsmpb0  smpb_src  smpb0   1k
 xbias0  vdd 0 en0 nbias0 pbias0 vclamp0                                           bias
 xcore0  vdd 0 en0 hold0 0 rstb0 smp0 smpb0 clamp0 nbias0 pbias0 vclamp0 vref0 we0 vout0  core
 
-rs0     we0       cdl0    20k
+xprot0  vdd       0         vref0  pad0 we0                             weprot
+xpad0   pad0      0         cparasitic  c=31f
+rs0     pad0      cdl0    20k
 cdl0    cdl0      0       220p
 
 * The loop has no DC solution at exactly zero current (Mn carries only
@@ -67,7 +72,9 @@ rsmpb1  smpb_src  smpb1   1k
 xbias1  vdd 0 en1 nbias1 pbias1 vclamp1                                           bias
 xcore1  vdd 0 en1 hold1 0 rstb1 smp1 smpb1 clamp1 nbias1 pbias1 vclamp1 vref1 we1 vout1  core
 
-rs1     we1       cdl1    20k
+xprot1  vdd       0         vref1  pad1 we1                             weprot
+xpad1   pad1      0         cparasitic  c=31f
+rs1     pad1      cdl1    20k
 cdl1    cdl1      0       220p
 iin1    cdl1      0       {iscale}
 
