@@ -331,6 +331,14 @@ benches, on the schematic.
   truncation error three times tighter (trtol=3), and all twelve runs finish
   with the rows met.
 
+4.16 Kit pad cell with a floating substrate net
+  The kit's analog pad cell ties its rppd bodies to ``sub!``, which ngspice
+  keeps local to each subcircuit. With gmin at 1e-15 S the operating point
+  was singular, ngspice fell back to a transient solution, and the cell read
+  +65 nA at VREF 0.3 V and -19 nA at 0.6 V (ff_3v6_85, 85 C). The comparison
+  deck declares ``sub!`` global and ties it to ground, which gives +1.7 to
+  +2.6 nA there.
+
 5. Layout
 =========
 
@@ -369,3 +377,18 @@ benches, on the schematic.
   so the wake starts one edge sooner than the testbench expects (476 failed
   checks). The frame table does not fix that latency, so the latch remains the
   candidate once its latency is stated and checked.
+
+7. Protection of WE
+===================
+
+7.1 NWell of the down diodes on the pad
+  The first cut put both diode pairs between the pad and shield as dpantenna,
+  so the down pair's NWell sat on the pad. Its junction to the substrate,
+  added by hand as the kit's ddnwpsub for a well of 8 by 30 um, leaked
+  -6.7 pA at 85 C (ff_3v6_85, VREF 0.6 V) and nearly the same at 0.3 V,
+  against 5 pA. Smaller wells scale with the edge (0.056 pA/um), so an
+  ESD-sized well stays near the limit. The down diodes are now dantenna
+  stripes in a p-well isolated by an isolbox, with the p-well on shield and
+  the box's NWell on VDD, and the protection leaks 18 fA. signoff also refuses
+  ddnwpsub by name, so the hand-added well junction is an isolbox with its
+  p-well tied to its NWell.
