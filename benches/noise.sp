@@ -24,7 +24,8 @@ vref   vr     0      {vref}  ac 1
 xbias  vdd    0      en     nbias  pbias  vclamp bias
 vint   intsrc 0      {vdd-0.6}
 rint   intsrc int    100
-xpstat vdd    0      en     hold   0      nbias  vr     we     int    pstat
+xpstat vdd    0      en     hold   0      nbias  vr     wep    int    pstat
+xprot  vdd    0      vr     we     wep    weprot
 rs     we     dl     {rs}
 cdl    dl     0      {cdl}
 iin    dl     0      {iin}
@@ -37,7 +38,8 @@ iin    dl     0      {iin}
 * get 1 TOhm for their operating points while their switches are open. These
 * bench resistors are noiseless, so only the cells' devices reach VOUT.
 xbcore vdd    0      en     ncore  pcore  vccore bias
-xcore  vdd    0      en     hold   0      rstb   smp    smpb   clamp  ncore  pcore  vccore vr     wec    vout   core
+xcore  vdd    0      en     hold   0      rstb   smp    smpb   clamp  ncore  pcore  vccore vr     wecore vout   core
+xprotc vdd    0      vr     wec    wecore weprot
 rsc    wec    dlc    {rs}
 cdlc   dlc    0      {cdl}
 iinc   dlc    0      {iin}

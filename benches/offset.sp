@@ -23,7 +23,8 @@ vclmp  clamp  0    {vdd}
 
 * channel
 xbias  vdd    0    en     nbias  pbias  vclamp bias
-xcore  vdd    0    en     hold   0      rstb   smp    smpb   clamp  nbias  pbias  vclamp vr     we     vout   core
+xcore  vdd    0    en     hold   0      rstb   smp    smpb   clamp  nbias  pbias  vclamp vr     wec    vout   core
+xprot  vdd    0    vr     we     wec    weprot
 cout   vout   0    5p
 
 * nominal electrode

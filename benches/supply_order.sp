@@ -71,17 +71,19 @@ rsmp_d   code_hi  smp_d    2k
 * ==============================================================================
 * Channel, electrode and output load
 * ==============================================================================
-* The electrode starts at the level that hold keeps, I_in x R_iso below VREF.
+* The electrode starts at the level that hold keeps, I_in times R_iso and the
+* protection's series resistor below VREF.
 xch    vdd vdd_dig 0 vref we vout en_d hold_d bleed_d rst_d clamp_d smp_d  channel
 rs     we        cdl_node  {rs}
 cdl    cdl_node  0         {cdl}
 iin    cdl_node  0         {iin}
 cout   vout      0         5p
-.ic v(we)={vref - iin*100k} v(cdl_node)={vref - iin*(100k + rs)}
+.ic v(we)={vref - iin*101k} v(cdl_node)={vref - iin*(101k + rs)}
 
-* replica of R_iso for its value at the corner
+* replica of R_iso and the series resistor for their value at the corner
 vrep   rep       0  0.1
-xrep   rep       0  0  rppd  w=1u l=390u b=0
+xrep   rep       rep1  0  rppd  w=1u l=390u b=0
+xrep2  rep1      0     0  rppd  w=2u l=7.7u b=0
 
 .control
 save v(we) v(vref) v(xch.en_a) v(xch.hold) v(xch.en_ls) v(xch.hold_ls) i(vvdd) i(vdig) i(vrep)

@@ -43,7 +43,8 @@ rsmpb   smpb_src  smp_b   1k
 * Channel, electrode and load
 * ==============================================================================
 xbias   vdd 0 en_a nbias pbias vclamp                                        bias
-xcore   vdd 0 en_a hold 0 rst_b smp smp_b clamp nbias pbias vclamp vref we vout  core
+xcore   vdd 0 en_a hold 0 rst_b smp smp_b clamp nbias pbias vclamp vref wec vout  core
+xprot   vdd 0 vref we wec                                                  weprot
 
 rs      we        cdl     20k
 cdl     cdl       0       220p

@@ -64,7 +64,8 @@ rrst_d   rst_y   rst_d   2k
 rclamp_d clamp_y clamp_d 2k
 rsmp_d   smp_y   smp_d   2k
 
-* replica of R_iso's ten segments for its value at the corner
+* replica of R_iso's ten segments and the protection's series resistor, for
+* their value at the corner
 vrep       rep       0  0.1
 xrep1     rep   rep1  0  rppd  w=1u l=39u b=0
 xrep2     rep1  rep2  0  rppd  w=1u l=39u b=0
@@ -75,7 +76,8 @@ xrep6     rep5  rep6  0  rppd  w=1u l=39u b=0
 xrep7     rep6  rep7  0  rppd  w=1u l=39u b=0
 xrep8     rep7  rep8  0  rppd  w=1u l=39u b=0
 xrep9     rep8  rep9  0  rppd  w=1u l=39u b=0
-xrep10    rep9  0     0  rppd  w=1u l=39u b=0
+xrep10    rep9  rep10 0  rppd  w=1u l=39u b=0
+xrep11    rep10 0     0  rppd  w=2u l=7.7u b=0
 
 * ==============================================================================
 * Channels
@@ -84,8 +86,8 @@ xrep10    rep9  0     0  rppd  w=1u l=39u b=0
 * that SN inside the core can be probed on the schematic and on the extracted
 * layout alike. The loop holds SN at its target within microseconds, while
 * C_dl relaxes for up to 1.2 ms. The settled electrode voltage is therefore SN
-* at the end of the record less I_in x R_iso, with R_iso taken from a replica,
-* and not the end of the record itself.
+* at the end of the record less I_in times R_iso and the protection's series
+* resistor, both taken from a replica, and not the end of the record itself.
 .param rs_low=100k cdl_low=1n   iin_low=1n
 .param rs_high=10k cdl_high=100p iin_high=50n
 .csparam iin_low_cs={iin_low}
@@ -101,7 +103,8 @@ xguard_low    vdd vdd_dig 0 en_ls_low hold_ls_low bleed_ls_low rst_ls_low clamp_
 +             en_a_low hold_low bleed_low rstb_low clamp_low smp_low smpb_low       guard
 xbias_low     vdd 0 en_a_low nbias_low pbias_low vclamp_low                        bias
 xcore_low     vdd 0 en_a_low hold_low bleed_low rstb_low smp_low smpb_low clamp_low
-+             nbias_low pbias_low vclamp_low vref we_low vout_low                core
++             nbias_low pbias_low vclamp_low vref wec_low vout_low               core
+xprot_low     vdd 0 vref we_low wec_low                                          weprot
 rs_low     we_low cdl_low {rs_low}
 cdl_low    cdl_low 0 {cdl_low}
 iin_low    cdl_low 0 {iin_low}
@@ -117,7 +120,8 @@ xguard_high    vdd vdd_dig 0 en_ls_high hold_ls_high bleed_ls_high rst_ls_high c
 +              en_a_high hold_high bleed_high rstb_high clamp_high smp_high smpb_high       guard
 xbias_high     vdd 0 en_a_high nbias_high pbias_high vclamp_high                        bias
 xcore_high     vdd 0 en_a_high hold_high bleed_high rstb_high smp_high smpb_high clamp_high
-+              nbias_high pbias_high vclamp_high vref we_high vout_high                core
++              nbias_high pbias_high vclamp_high vref wec_high vout_high              core
+xprot_high     vdd 0 vref we_high wec_high                                         weprot
 rs_high    we_high cdl_high {rs_high}
 cdl_high   cdl_high 0 {cdl_high}
 iin_high   cdl_high 0 {iin_high}
@@ -129,7 +133,7 @@ cout_high  vout_high 0 5p
 * short. The electrodes, WE and SN get their power-down values as a starting
 * guess, and the DC solver more iterations.
 .nodeset v(cdl_low)={vref - iin_low*(rs_low + 100k)} v(cdl_high)={vref - iin_high*(rs_high + 100k)}
-.nodeset v(we_low)={vref - iin_low*100k} v(we_high)={vref - iin_high*100k}
+.nodeset v(we_low)={vref - iin_low*101k} v(we_high)={vref - iin_high*101k}
 .nodeset v(xcore_low.xpstat.sn)={vref} v(xcore_high.xpstat.sn)={vref}
 
 .control
@@ -150,9 +154,9 @@ print sink_off_us
 meas tran i_rep find i(vrep) at=170u
 meas tran sn_low_end find v(xcore_low.xpstat.sn) at=170u
 meas tran sn_high_end find v(xcore_high.xpstat.sn) at=170u
-let r_iso = -0.1 / i_rep
-let settled_low = sn_low_end - iin_low_cs * r_iso
-let settled_high = sn_high_end - iin_high_cs * r_iso
+let r_series = -0.1 / i_rep
+let settled_low = sn_low_end - iin_low_cs * r_series
+let settled_high = sn_high_end - iin_high_cs * r_series
 
 * electrode error against its settled value, read by scripts/wake_band.py
 let error_low = v(we_low) - settled_low

@@ -20,8 +20,11 @@ xguard VDD VDD_DIG VSS en_ls hold_ls bleed_ls rst_ls clamp_ls smp_ls
 * reference
 xbias  VDD VSS en_a nbias pbias vclamp                               bias
 
+* protection of WE
+xprot  VDD VSS VREF WE we_core                                       weprot
+
 * potentiostat, integrator and CDS
 xcore  VDD VSS en_a hold bleed rst_b smp smp_b clamp nbias pbias vclamp
-+      VREF WE VOUT                                                  core
++      VREF we_core VOUT                                             core
 
 .ends channel

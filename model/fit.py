@@ -67,7 +67,8 @@ rclamp{k} clamp_src clamp{k} 1k
 rsmp{k}   smp_src   smp{k}   1k
 rsmpb{k}  smpb_src  smpb{k}  1k
 xbias{k}  vdd 0 en{k} nbias{k} pbias{k} vclamp{k}  bias
-xcore{k}  vdd 0 en{k} hold{k} 0 rstb{k} smp{k} smpb{k} clamp{k} nbias{k} pbias{k} vclamp{k} vref{k} we{k} vout{k}  core
+xcore{k}  vdd 0 en{k} hold{k} 0 rstb{k} smp{k} smpb{k} clamp{k} nbias{k} pbias{k} vclamp{k} vref{k} wec{k} vout{k}  core
+xprot{k}  vdd 0 vref{k} we{k} wec{k}  weprot
 rs{k}     we{k}     cdl{k}   20k
 cdl{k}    cdl{k}    0        220p
 iin{k}    cdl{k}    0        pwl(0 {current + 10e-15:.6e} 1u {current:.6e})
