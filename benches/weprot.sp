@@ -31,6 +31,12 @@ vwe0   we0       0         {vref - 5.5m}
 xprot1 vdd 0 vref pad1 we1 weprot
 vwe1   we1       0         {vref}
 
+* PAD driven and WE held, for the capacitance that the protection adds to the
+* electrode's node
+xprot2 vdd 0 vref pad2 we2 weprot
+vpad2  pad2      0         dc {vref - 5.5m} ac 1
+vwe2   we2       0         {vref - 5.5m}
+
 .control
 op
 
@@ -41,6 +47,10 @@ let shield_uv    = (v(xprot0.shield) - v(vref))*1e6
 print leak_pa
 print leak_zero_pa
 print shield_uv
+
+ac lin 1 100k 100k
+let c_pad_ff = imag(-i(vpad2))/(2*pi*100k)*1e15
+print c_pad_ff
 .endc
 
 .end
