@@ -191,6 +191,35 @@ benches, on the schematic.
   48.4 at ff_3v6_85), and the margin at 10 pA rises from 42.0 to 44.3 degrees
   at ss_3v0_m40.
 
+2.16 OTA offset over its budget on the extracted core
+  Over the 30 fixed seeds the OTA's offset (SN less VREF) read a sigma of
+  0.43 mV on the extracted core at tt_3v3_27, against 0.4 mV, and 0.365 mV on
+  the schematic. The extraction writes each three-finger pair unit as three
+  single-finger devices of 10 um, so each side holds 24 devices in place of
+  8. The kit's mismatch model scales each draw with the area of its own
+  instance, so the expected sigma is the same, and over 200 samples at
+  tt_3v3_27 and VREF 0.3 V the two agree: 0.376 mV on the schematic and
+  0.364 mV extracted (offset bench, ``--samples 200``). The 30 seeds simply
+  fall differently on the split devices. The pair's units were widened from
+  30 to 45 um and the loads from 6/16 to 9/24, which takes the pair's share
+  from 0.30 to 0.24 mV and the loads' from 0.22 to 0.15 mV. Over the 30 seeds
+  the sigma is now 0.249 mV on the schematic and 0.30 mV on the extracted
+  core, at every corner.
+
+2.17 Loop margin on 6.5 fF of wiring
+  The 10 pA margin rested on 6.5 fF of extracted wiring from Mn's gate to SN
+  (17 degrees on the schematic, 44.3 degrees extracted), and the 50 nA margin
+  was 47.6 degrees. A drawn capacitor from the gate to SN now carries the
+  loop above gm/(2 pi C_f), so the crossover no longer follows Mn's current.
+  On the schematic with the first OTA, sides of 4, 6, 8 and 10 um gave 60.5,
+  71.7, 77.0 and 75.2 degrees at 50 nA (ss_3v0_m40). With the larger pair of
+  2.16, sides of 6, 8, 10 and 12 um gave 54.7, 58.0, 57.7 and 55.2 degrees on
+  the extracted core at ff_3v6_85, so 8 um (0.1 pF) is kept. The first drawing
+  ran SN's Metal5 drop 0.3 um beside the settling sink's capacitor plate,
+  where a wide line needs 0.6 um (M5.f), and its plates were swapped against
+  the schematic, which LVS found. The capacitor now stands beside the sink's,
+  with its bottom plate on SN.
+
 3. Integrator and CDS
 =====================
 

@@ -131,9 +131,11 @@ The table below gives the figures of ``signoff sim signoff/horpot.toml weprot``
 at each corner (runs build/sim/weprot-CORNER), schematic of the protection,
 beside the kit's pad cell (sg13g2_IOPadAnalog, pad on the electrode side and
 padres on WE, IOVDD on VDD) in the same bench,
-``benches/weprot_kitpad.sp``, run from ``signoff/kitpad.toml`` (runs
+``benches/weprot_kitpad.sp``, run as ``signoff sim benches/kitpad.toml
+weprot_kitpad --corner CORNER --at temp=85 --at vref=0.3,0.6`` (runs
 build/sim/weprot_kitpad-CORNER). That configuration gives the pad cell its
-schematic from the kit's ``sg13g2_io.spi``, is not run by CI and gates nothing.
+schematic from the kit's ``sg13g2_io.spi``. It stands outside signoff/, so CI
+does not run it, and it gates nothing.
 All figures are at 85 C.
 
 +------------+------+---------------+-------------------+-------------+-------------------+-------------------+

@@ -39,6 +39,9 @@ SOURCE = {
     "seq": "RTL with the model",
     "reset": "RTL and synthesised netlist",
     "flow": "routed standard cells",
+    "weprot": "schematic",
+    "anodic": "extracted core",
+    "rules": "layout",
 }
 
 # design values for the electrode tables
@@ -262,20 +265,35 @@ def write(build, out_path):
 
     # 3. Electrical characteristics
     lines += heading("3. Electrical characteristics", "=")
+    goals = horpot["checks"].get("goals", {}).get("items", [])
+    if not goals:
+        raise DatasheetError("horpot report has no power goals")
+    lines += [
+        "The specification's power figures hold both supplies with the sequencer.",
+        "They are the goals below. Each adds the sequencer's own 1.2 V figure (rows",
+        "seq_power_active and seq_power_down, standard cells at transistor level) to",
+        "the channel's share (rows power_active and power_down, frame bench, where",
+        "the sequencer runs as its RTL and draws nothing).",
+        "",
+    ]
+    lines += table(["goal", "result", "status"],
+                   [[item["name"], item["text"], item["status"]] for item in goals]) + [""]
     lines += [
         "The table below gives every row of the sign-off run with its limit, the range",
         "of its figure over the corners, the worst value and where it occurred, the",
-        "source of the figure and the bench that made it.",
+        "source of the figure and the bench that made it. Rows power_active and",
+        "power_down are the channel's share of the goals above.",
         "",
     ]
     lines += table(["row", "limit", "figure", "unit", "worst", "source", "bench", "status"],
                    characteristics(horpot, rows)) + [""]
-    goals = horpot["checks"].get("goals", {}).get("items", [])
-    if goals:
-        lines += ["The power goals add the sequencer's own figures to the channel's, as the",
-                  "specification states its power figures for both supplies.", ""]
-        lines += table(["goal", "result", "status"],
-                       [[item["name"], item["text"], item["status"]] for item in goals]) + [""]
+    lines += [
+        "The frame bench's operating point does not converge directly, because the",
+        "sequencer's outputs are unknown before the first event, and ngspice reaches it",
+        "through its transient fallback. Every other bench starts from a direct",
+        "operating point or states its own starting guess in the deck.",
+        "",
+    ]
 
     # 4. Timing
     lines += heading("4. Frame and power-down timing", "=")
@@ -340,13 +358,18 @@ def write(build, out_path):
         "because ngspice has no periodic noise analysis. The terms are listed below.",
         "",
     ]
-    terms = [("electrode_uv", "R_iso and R_s on C_dl"), ("ota_uv", "OTA"), ("tg_uv", "sample switch kT/C"),
-             ("clamp_uv", "clamp kT/C"), ("vclamp_uv", "clamp level"), ("follower_uv", "follower"),
-             ("out_uv", "total")]
-    missing = [name for name, _ in terms if name not in noise]
+    terms = [("electrode_uv", "R_iso and R_s on C_dl", "schematic of the potentiostat"),
+             ("ota_uv", "OTA", "schematic of the potentiostat"),
+             ("tg_uv", "sample switch kT/C", "extracted core"),
+             ("clamp_uv", "clamp kT/C", "extracted core"),
+             ("vclamp_uv", "clamp level", "schematic of the bias"),
+             ("follower_uv", "follower", "extracted core"),
+             ("out_uv", "total", "")]
+    missing = [name for name, _, _ in terms if name not in noise]
     if missing:
         raise DatasheetError(f"noise run lacks {', '.join(missing)}")
-    lines += table(["term", "uV rms"], [[label, f"{noise[name]:.0f}"] for name, label in terms]) + [""]
+    lines += table(["term", "uV rms", "source"],
+                   [[label, f"{noise[name]:.0f}", source] for name, label, source in terms]) + [""]
 
     # 8. Model
     lines += heading("8. Real-number model", "=")
