@@ -121,6 +121,20 @@ def run_figures(spec, bench, corner):
     return figures
 
 
+def operating_point(log):
+    """How ngspice reached the operating point of one run, from its notes."""
+    text = Path(log).read_text(errors="replace")
+    if "Transient op finished successfully" in text:
+        return "transient fallback"
+    if "Source stepping completed" in text:
+        return "source stepping"
+    if "Dynamic gmin stepping completed" in text or "gmin stepping completed" in text:
+        return "gmin stepping"
+    if "Initial Transient Solution" in text:
+        return "direct"
+    raise DatasheetError(f"{log}: no operating point found")
+
+
 def block(text, start, stop):
     """Lines of README from the heading start up to the heading stop."""
     lines = text.splitlines()
@@ -288,12 +302,15 @@ def write(build, out_path):
     lines += table(["row", "limit", "figure", "unit", "worst", "source", "bench", "status"],
                    characteristics(horpot, rows)) + [""]
     lines += [
-        "The frame bench's operating point does not converge directly, because the",
-        "sequencer's outputs are unknown before the first event, and ngspice reaches it",
-        "through its transient fallback. Every other bench starts from a direct",
-        "operating point or states its own starting guess in the deck.",
+        "The frame bench's operating point is found as the table below gives, read",
+        "from each corner's ngspice log. The sequencer's outputs are unknown before",
+        "its first event, so the bench lifts the lines that are high in power-down",
+        "for the first 0.5 us.",
         "",
     ]
+    lines += table(["corner", "operating point of the frame bench"],
+                   [[corner, operating_point(spec / "frame" / corner / "run.log")]
+                    for corner in sorted(path.name for path in (spec / "frame").iterdir() if path.is_dir())]) + [""]
 
     # 4. Timing
     lines += heading("4. Frame and power-down timing", "=")
