@@ -56,8 +56,8 @@ sim: check-corner rtl core
 wake: check-corner rtl core
 	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim/wake-$(CORNER)
 
-# the wake bench over the offset run's 30 seeds, outside CI
-wake-mismatch: check-corner rtl
+# the wake bench over 30 fixed seeds on the extracted core, outside CI
+wake-mismatch: check-corner rtl pex
 	scripts/wake_mismatch $(CORNER) 30
 
 # the first frame against the tenth for each settle code, outside CI
