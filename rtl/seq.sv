@@ -40,16 +40,32 @@ module seq (
   logic [10:0] count, count_next, settle_last;
   logic        first, first_next;
   logic        en_meta, en_sync;
+  logic        request;
   logic        gclk;
+
+  // Gate request
+  // EN and the pending first count reach the clock gate only through this
+  // latch, which is open while CLK is high and cleared by RST_N. It moves only
+  // while the gate's latch is closed, and a value caught metastable at a
+  // falling edge has the low half-cycle to settle before the gate samples it.
+  // The release of RST_N therefore opens the gate half a cycle or more after
+  // every flop has left reset. First is set in reset, and RST_N keeps it off
+  // the latch input there, to avoid toggling the latch's inner node on every
+  // clock while reset holds its output.
+  gate_latch u_request (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .d       (en | (first & rst_n)),
+    .q       (request)
+  );
 
   // Input clock gate
   // The gate stays open until the power-down entry has finished and both
   // synchroniser flops are low, so a short EN pulse is never left half-way
-  // in the synchroniser, and after reset until the electrode has had one
-  // settle count on hold. It is shut during reset.
+  // in the synchroniser.
   clock_gate u_gate (
     .clk    (clk),
-    .enable (rst_n & (en | en_meta | en_sync | first | (state != OFF))),
+    .enable (request | en_meta | en_sync | (state != OFF)),
     .gclk   (gclk)
   );
 
@@ -198,6 +214,33 @@ module seq (
       smp   <= !(in_frame && count >= 11'(SAMPLE_PHASE) && count < 11'(CLAMP_PHASE));
     end
   end
+
+endmodule
+
+
+// =============================================================================
+// Latch open while the clock is high
+// =============================================================================
+module gate_latch (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+`ifdef SYNTHESIS
+  sg13g2_dlhrq_1 u_cell (
+    .Q       (q),
+    .D       (d),
+    .GATE    (clk),
+    .RESET_B (rst_n)
+  );
+`else
+  always_latch begin
+    if (!rst_n)  q = 1'b0;
+    else if (clk) q = d;
+  end
+`endif
 
 endmodule
 

@@ -227,9 +227,12 @@ module seq_tb;
   // ---------------------------------------------------------------------------
   // Stimulus
   // ---------------------------------------------------------------------------
-  // Inputs change a quarter cycle after a rising edge. A step that starts at
-  // cycle n changes its input at n + 1/4, so the synchroniser takes EN at
-  // edge n + 1 and the state machine acts at edge n + 3.
+  // Inputs change a quarter cycle after a rising edge, while CLK is high. A
+  // step that starts at cycle n changes its input at n + 1/4, so the
+  // synchroniser takes EN at edge n + 1 and the state machine acts at edge
+  // n + 3. EN that rises at n + 3/4, while CLK is low and the clock gate is
+  // shut, passes the gate's request latch at edge n + 1, so the gated clock
+  // starts at edge n + 2 and the state machine acts at edge n + 4.
   function automatic int settle_cycles(int code);
     case (code)
       0:       return 64;
@@ -250,6 +253,12 @@ module seq_tb;
   // EN changes at cycle n + 1/4
   task automatic drive_en(input logic value, input int n);
     run_to(n + 0.25);
+    en = value;
+  endtask
+
+  // EN changes at cycle n + 3/4, while CLK is low
+  task automatic drive_en_low_phase(input logic value, input int n);
+    run_to(n + 0.75);
     en = value;
   endtask
 
@@ -519,6 +528,47 @@ module seq_tb;
     for (int line = READY; line < GCLK; line++)
       expect_steady("EN low while leaving", line, n + 7.25, n + 60);
     expect_steady("EN low while leaving, clock gate", GCLK, n + 7.75, n + 60);
+
+    // -------------------------------------------------------------------------
+    // EN while CLK is low
+    // -------------------------------------------------------------------------
+    // From power-down the wake comes one edge later than from the high phase,
+    // and the gated clock must not start before the request latch has opened.
+    n = now_cycle();
+    drive_en_low_phase(1'b1, n);
+    expect_wake("EN high while CLK is low", n + 4, 0, 1'b0, k);
+    check(rises_between(GCLK, n + 0.75, n + 1.75) == 0,
+          $sformatf("EN high while CLK is low: %0d gclk edges before edge %0d, expected 0",
+                    rises_between(GCLK, n + 0.75, n + 1.75), n + 2));
+    expect_change("EN high while CLK is low", GCLK, 1'b1, n + 0.75, n + 2);
+    expect_frame("EN high while CLK is low, frame", k, 1'b1);
+
+    // power-down entry from the integration, as from the high phase
+    n = int'(k) + FRAME_CYCLES + 50;
+    drive_en_low_phase(1'b0, n);
+    expect_entry("EN low while CLK is low", n, 40);
+
+    // a two-cycle pulse gives a wake of two cycles with hold on
+    n = now_cycle();
+    drive_en_low_phase(1'b1, n);
+    drive_en_low_phase(1'b0, n + 2);
+    expect_entry("EN pulse while CLK is low", n + 2, 40);
+    expect_change("EN pulse while CLK is low", EN_A, 1'b1, n, n + 4);
+    expect_steady("EN pulse while CLK is low", HOLD, n, now_cycle());
+
+    // with the gate running, while leaving, the wake comes at the third edge
+    n = now_cycle();
+    drive_en(1'b1, n);
+    expect_wake("EN high while CLK is low and leaving, wake", n + 3, 0, 1'b0, k);
+    n = int'(k) + 40;
+    drive_en(1'b0, n);
+    drive_en_low_phase(1'b1, n + 2);
+    expect_entry("EN high while CLK is low and leaving", n, 0);
+    expect_wake("EN high while CLK is low and leaving, wake again", n + 5, 0, 1'b0, k);
+    expect_frame("EN high while CLK is low and leaving, frame", k, 1'b0);
+    n = now_cycle();
+    drive_en(1'b0, n);
+    expect_entry("EN high while CLK is low and leaving, power-down", n, 40);
 
     // -------------------------------------------------------------------------
     // RST_N in a frame
