@@ -369,3 +369,13 @@ benches, on the schematic.
   so the wake starts one edge sooner than the testbench expects (476 failed
   checks). The frame table does not fix that latency, so the latch remains the
   candidate once its latency is stated and checked.
+
+6.3 Request latch with the first count on its input in reset
+  The arrangement that was kept puts a latch open while CLK is high between
+  EN and the clock gate, leaves the synchroniser on the gated clock, and feeds
+  the latch with EN or the pending first count, so that RST_N no longer opens
+  the gate directly. With that input, which is high throughout reset, the
+  sequencer drew 62.45 nA in power-down with CLK running (seqsupply bench,
+  tt_3v3_27). Holding the input low while RST_N is low brought it to
+  57.217 nA. The EN-to-wake latency is now stated for both phases of CLK in
+  the sequencer document, section 3.1.

@@ -42,26 +42,36 @@ stricter than their use.
 3. Results
 ==========
 
-The routed sequencer gives the figures below, from the flow bench of the
-sign-off run in CI. Slack is taken at each corner after extraction, and the
-derate is read back from the final SDC.
+The routed sequencer gives the figures below, from ``scripts/flow`` run in a
+working copy on two cores. Slack is taken at each corner after extraction, and
+the derate is read back from the final SDC.
 
-================================  ==========  ========  =========
-figure                            limit       result    corner
-================================  ==========  ========  =========
-setup slack                       0 ns min    298.8 ns  slow
-hold slack                        0 ns min    0.141 ns  fast
-setup slack                       none        299.4 ns  fast
-hold slack                        none        0.430 ns  slow
-routing violations                0 max       0         none
-derate                            5 % min     5 %       none
-leakage, EN low, fill included    none        39.0 nA   typical
-================================  ==========  ========  =========
+================================  ==========  =========  =========
+figure                            limit       result     corner
+================================  ==========  =========  =========
+setup slack                       0 ns min    0.0000 ns  slow
+hold slack                        0 ns min    0.0967 ns  fast
+setup slack                       none        0.0000 ns  fast
+hold slack                        none        0.3444 ns  slow
+routing violations                0 max       0          none
+derate                            5 % min     5 %        none
+leakage, EN low, fill included    none        41.11 nA   typical
+================================  ==========  =========  =========
 
-The block holds 237 cells besides fill (25 flops, 30 timing-repair buffers, 7 of
-them for hold, and 10 clock-tree cells), with 3237 um2 of cell area at 35%
-utilisation. The leakage is report_power's figure from the typical Liberty at
-1.2 V, and stands beside the 39.1 nA that the seqsupply bench measures on the
-standard cells at transistor level. The flow's own KLayout DRC and its LVS were
-not run. The KLayout deck reports whole-area density errors on a block this
-small, and the flow's LVS fails as installed.
+The worst setup slack is the D pin of the clock gate's request
+latch (sg13g2_dlhrq_1), which OpenSTA gives as zero because EN and RST_N, with
+their 200 ns input delay, arrive while the latch is open and the time is
+borrowed. The borrowed time is checked on the path from the latch into the
+gate's enable, which has 799.00 ns of setup slack at slow and 0.32 ns of hold
+slack at fast (OpenSTA on the final database, extraction and SDC of the same
+run). The worst setup slack at slow outside the latch is 298.63 ns, at the
+clamp and smp outputs.
+
+The block holds 239 cells besides fill (25 flops, the request latch, the clock
+gate, 30 timing-repair buffers, 8 of them delay cells for hold, and 18 clock
+buffers and inverters), with 3331 um2 of cell area at 36% utilisation. Synthesis in
+``make rtl`` gives 158 cells. The leakage is report_power's figure from the
+typical Liberty at 1.2 V, and stands beside the 57.2 nA that the seqsupply
+bench measures on the standard cells at transistor level. The flow's own
+KLayout DRC and its LVS were not run. The KLayout deck reports whole-area
+density errors on a block this small, and the flow's LVS fails as installed.
