@@ -39,45 +39,45 @@ module seq (
   state_t      state, state_next;
   logic [10:0] count, count_next, settle_last;
   logic        first, first_next;
-  logic        en_meta, en_sync;
-  logic        request;
+  logic        en_meta, en_sync, started;
   logic        gclk;
 
-  // Gate request
-  // EN and the pending first count reach the clock gate only through this
-  // latch, which is open while CLK is high and cleared by RST_N. It moves only
-  // while the gate's latch is closed, and a value caught metastable at a
-  // falling edge has the low half-cycle to settle before the gate samples it.
-  // The release of RST_N therefore opens the gate half a cycle or more after
-  // every flop has left reset. First is set in reset, and RST_N keeps it off
-  // the latch input there, which saves 5 nA in power-down with CLK running.
-  gate_latch u_request (
-    .clk     (clk),
-    .rst_n   (rst_n),
-    .d       (en | (first & rst_n)),
-    .q       (request)
+  // EN synchroniser
+  // The first stage is a latch on the free clock, open while CLK is high and
+  // cleared by RST_N, so EN reaches the clock gate only through it. It moves
+  // only while the gate's latch is closed, and a value caught metastable at a
+  // falling edge has the low half-cycle to settle before the gate and the
+  // second stage sample it. The same latch carries the first count's request
+  // until the gated clock has started, so the release of RST_N opens the gate
+  // half a cycle or more after every flop has left reset. RST_N keeps that
+  // request off the latch input in reset, which saves 5 nA in power-down.
+  gate_latch u_en_meta (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .d     (en | (first & rst_n & !started)),
+    .q     (en_meta)
   );
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_sync <= 1'b0;
+      started <= 1'b0;
+    end else begin
+      en_sync <= en_meta & started;
+      started <= 1'b1;
+    end
+  end
 
   // Input clock gate
   // The gate stays open until the power-down entry has finished and both
-  // synchroniser flops are low, so a short EN pulse is never left half-way
-  // in the synchroniser.
+  // synchroniser stages are low, so a short EN pulse is never left half-way
+  // in the synchroniser, and after reset until the electrode has had one
+  // settle count on hold.
   clock_gate u_gate (
     .clk    (clk),
-    .enable (request | en_meta | en_sync | (state != OFF)),
+    .enable (en_meta | en_sync | (first & started) | (state != OFF)),
     .gclk   (gclk)
   );
-
-  // EN synchroniser
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) begin
-      en_meta <= 1'b0;
-      en_sync <= 1'b0;
-    end else begin
-      en_meta <= en;
-      en_sync <= en_meta;
-    end
-  end
 
   // Settle count, chosen for the electrode
   always_comb begin
@@ -235,9 +235,10 @@ module gate_latch (
     .RESET_B (rst_n)
   );
 `else
+  // Non-blocking, so that a flop on the same edge takes the old value
   always_latch begin
-    if (!rst_n)  q = 1'b0;
-    else if (clk) q = d;
+    if (!rst_n)   q <= 1'b0;
+    else if (clk) q <= d;
   end
 `endif
 

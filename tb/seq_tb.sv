@@ -228,11 +228,14 @@ module seq_tb;
   // Stimulus
   // ---------------------------------------------------------------------------
   // Inputs change a quarter cycle after a rising edge, while CLK is high. A
-  // step that starts at cycle n changes its input at n + 1/4, so the
-  // synchroniser takes EN at edge n + 1 and the state machine acts at edge
-  // n + 3. EN that rises at n + 3/4, while CLK is low and the clock gate is
-  // shut, passes the gate's request latch at edge n + 1, so the gated clock
-  // starts at edge n + 2 and the state machine acts at edge n + 4.
+  // step that starts at cycle n changes EN at n + 1/4, the synchroniser's
+  // latch holds it from the falling edge at n + 1/2, its flop takes it at edge
+  // n + 1 and the state machine acts at edge n + 2. EN changed at n + 3/4,
+  // while CLK is low, passes the latch at edge n + 1, so the state machine
+  // acts at edge n + 3.
+  localparam int LATENCY_HIGH = 2;
+  localparam int LATENCY_LOW  = 3;
+
   function automatic int settle_cycles(int code);
     case (code)
       0:       return 64;
@@ -340,13 +343,11 @@ module seq_tb;
                       step, swing, i_we * 1e9, SWING_MIN, SWING_MAX));
   endtask
 
-  // Power-down entry after EN fell at cycle n + 1/4: hold rises at edge n + 3
-  // with rst, READY and VALID in their power-down levels, clamp and smp rise
-  // half a cycle later, and en_a falls one cycle after hold. With `quiet' set,
-  // the clock gate must shut and every line stay still for that many cycles.
-  task automatic expect_entry(input string step, input int n, input int quiet);
-    real entry = n + 3;
-
+  // Power-down entry with hold rising at edge `entry', and rst, READY and
+  // VALID in their power-down levels, clamp and smp half a cycle later, and
+  // en_a falling one cycle after hold. With `quiet' set, the clock gate must
+  // shut and every line stay still for that many cycles.
+  task automatic expect_entry(input string step, input int entry, input int quiet);
     run_to(entry + 1.25 + quiet);
 
     if (value_at(HOLD, entry - 0.25) === 1'b0)
@@ -423,13 +424,13 @@ module seq_tb;
       settle = code;
       n = now_cycle();
       drive_en(1'b1, n);
-      expect_wake({step, " wake"}, n + 3, code, 1'b0, k);
+      expect_wake({step, " wake"}, n + LATENCY_HIGH, code, 1'b0, k);
       for (int frame = 0; frame < 3; frame++)
         expect_frame($sformatf("%s frame %0d", step, frame), k + frame * FRAME_CYCLES, 1'b1);
 
       n = int'(k) + 3 * FRAME_CYCLES + 50;
       drive_en(1'b0, n);
-      expect_entry({step, " power-down in integration"}, n, 40);
+      expect_entry({step, " power-down in integration"}, n + LATENCY_HIGH, 40);
     end
 
     // -------------------------------------------------------------------------
@@ -441,43 +442,44 @@ module seq_tb;
     n = now_cycle();
     drive_en(1'b1, n);
     drive_en(1'b0, n + 1);
-    expect_entry("EN pulse in power-down", n + 1, 40);
-    expect_change("EN pulse in power-down", EN_A, 1'b1, n, n + 3);
+    expect_entry("EN pulse in power-down", n + 1 + LATENCY_HIGH, 40);
+    expect_change("EN pulse in power-down", EN_A, 1'b1, n, n + LATENCY_HIGH);
     expect_steady("EN pulse in power-down", HOLD, n, now_cycle());
 
     n = now_cycle();
     drive_en(1'b1, n);
-    expect_wake("wake after the pulse", n + 3, 0, 1'b0, k);
+    expect_wake("wake after the pulse", n + LATENCY_HIGH, 0, 1'b0, k);
     expect_frame("wake after the pulse, frame", k, 1'b0);
     n = now_cycle();
     drive_en(1'b0, n);
-    expect_entry("wake after the pulse, power-down", n, 40);
+    expect_entry("wake after the pulse, power-down", n + LATENCY_HIGH, 40);
 
     // down in wake
     n = now_cycle();
     drive_en(1'b1, n);
     drive_en(1'b0, n + 10);
-    expect_entry("EN low in wake", n + 10, 40);
-    expect_change("EN low in wake", EN_A, 1'b1, n, n + 3);
+    expect_entry("EN low in wake", n + 10 + LATENCY_HIGH, 40);
+    expect_change("EN low in wake", EN_A, 1'b1, n, n + LATENCY_HIGH);
     expect_steady("EN low in wake", HOLD, n, now_cycle());
 
     // down in settle, while bleed is on
     n = now_cycle();
     drive_en(1'b1, n);
-    drive_en(1'b0, n + 3 + WAKE_CYCLES + 10);
-    expect_entry("EN low in settle", n + 3 + WAKE_CYCLES + 10, 40);
-    expect_change("EN low in settle", HOLD, 1'b0, n, n + 3 + WAKE_CYCLES);
-    expect_level("EN low in settle", BLEED, 1'b1, n + 3 + WAKE_CYCLES + 12.75);
+    drive_en(1'b0, n + LATENCY_HIGH + WAKE_CYCLES + 10);
+    expect_entry("EN low in settle", n + LATENCY_HIGH + WAKE_CYCLES + 10 + LATENCY_HIGH, 40);
+    expect_change("EN low in settle", HOLD, 1'b0, n, n + LATENCY_HIGH + WAKE_CYCLES);
+    expect_level("EN low in settle", BLEED, 1'b1,
+                 n + LATENCY_HIGH + WAKE_CYCLES + 10 + LATENCY_HIGH - 0.25);
 
     // down in the hold phase of a frame, while VALID is high
     n = now_cycle();
     drive_en(1'b1, n);
-    expect_wake("EN low in the hold phase, wake", n + 3, 0, 1'b0, k);
+    expect_wake("EN low in the hold phase, wake", n + LATENCY_HIGH, 0, 1'b0, k);
     expect_frame("EN low in the hold phase, frame", k, 1'b1);
     n = int'(k) + FRAME_CYCLES + 103;
     drive_en(1'b0, n);
     expect_level("EN low in the hold phase", VALID, 1'b1, n + 0.25);
-    expect_entry("EN low in the hold phase", n, 40);
+    expect_entry("EN low in the hold phase", n + LATENCY_HIGH, 40);
 
     // one cycle low in wake, settle and a frame, each followed by a fresh wake
     begin : glitches
@@ -485,7 +487,8 @@ module seq_tb;
       int    offset [3];
 
       where  = '{"wake", "settle", "frame"};
-      offset = '{3 + 5, 3 + WAKE_CYCLES + 5, 3 + WAKE_CYCLES + 64 + 30};
+      offset = '{LATENCY_HIGH + 5, LATENCY_HIGH + WAKE_CYCLES + 5,
+                 LATENCY_HIGH + WAKE_CYCLES + 64 + 30};
       for (int i = 0; i < 3; i++) begin
         string step;
 
@@ -494,81 +497,84 @@ module seq_tb;
         drive_en(1'b1, n);
         drive_en(1'b0, n + offset[i]);
         drive_en(1'b1, n + offset[i] + 1);
-        expect_entry(step, n + offset[i], 0);
-        expect_wake({step, ", wake again"}, n + offset[i] + 5, 0, 1'b0, k);
+        expect_entry(step, n + offset[i] + LATENCY_HIGH, 0);
+        expect_wake({step, ", wake again"}, n + offset[i] + LATENCY_HIGH + 2, 0, 1'b0, k);
         expect_frame({step, ", frame"}, k, 1'b0);
         n = now_cycle();
         drive_en(1'b0, n);
-        expect_entry({step, ", power-down"}, n, 40);
+        expect_entry({step, ", power-down"}, n + LATENCY_HIGH, 40);
       end
     end
 
-    // up again while leaving: en_a low for two cycles, then a fresh wake
+    // up again while leaving: en_a low for one cycle, then a fresh wake
     n = now_cycle();
     drive_en(1'b1, n);
-    expect_wake("EN high while leaving, wake", n + 3, 0, 1'b0, k);
+    expect_wake("EN high while leaving, wake", n + LATENCY_HIGH, 0, 1'b0, k);
     n = int'(k) + 40;
     drive_en(1'b0, n);
-    drive_en(1'b1, n + 3);
-    expect_entry("EN high while leaving", n, 0);
-    expect_wake("EN high while leaving, wake again", n + 6, 0, 1'b0, k);
+    drive_en(1'b1, n + LATENCY_HIGH);
+    expect_entry("EN high while leaving", n + LATENCY_HIGH, 0);
+    expect_wake("EN high while leaving, wake again", n + 2 * LATENCY_HIGH, 0, 1'b0, k);
     expect_frame("EN high while leaving, frame", k, 1'b0);
 
-    // down while leaving, after a short return: en_a comes back for two cycles
+    // down while leaving, after a short return: en_a comes back for two cycles.
+    // The return must reach the synchroniser's flop after the edge that starts
+    // the leaving, so EN falls again while CLK is low.
     n = now_cycle();
     drive_en(1'b0, n);
-    drive_en(1'b1, n + 2);
-    drive_en(1'b0, n + 3);
-    expect_entry("EN low while leaving", n, 0);
+    drive_en(1'b1, n + 1);
+    drive_en_low_phase(1'b0, n + 2);
+    expect_entry("EN low while leaving", n + 2, 0);
     run_to(n + 60.25);
-    expect_change("EN low while leaving", EN_A, 1'b1, n + 4, n + 5);
-    expect_change("EN low while leaving", EN_A, 1'b0, n + 5, n + 7);
-    expect_steady("EN low while leaving", HOLD, n + 3, n + 60);
-    expect_power_down("EN low while leaving", n + 7.25);
+    expect_change("EN low while leaving", EN_A, 1'b1, n + 3, n + 4);
+    expect_change("EN low while leaving", EN_A, 1'b0, n + 4, n + 6);
+    expect_steady("EN low while leaving", HOLD, n + 2, n + 60);
+    expect_power_down("EN low while leaving", n + 6.25);
     for (int line = READY; line < GCLK; line++)
-      expect_steady("EN low while leaving", line, n + 7.25, n + 60);
-    expect_steady("EN low while leaving, clock gate", GCLK, n + 7.75, n + 60);
+      expect_steady("EN low while leaving", line, n + 6.25, n + 60);
+    expect_steady("EN low while leaving, clock gate", GCLK, n + 6.75, n + 60);
 
     // -------------------------------------------------------------------------
     // EN while CLK is low
     // -------------------------------------------------------------------------
-    // From power-down the wake comes one edge later than from the high phase,
-    // and the gated clock must not start before the request latch has opened.
+    // From power-down the gated clock must not start before the synchroniser's
+    // latch has opened at the next rising edge.
     n = now_cycle();
     drive_en_low_phase(1'b1, n);
-    expect_wake("EN high while CLK is low", n + 4, 0, 1'b0, k);
+    expect_wake("EN high while CLK is low", n + LATENCY_LOW, 0, 1'b0, k);
     check(rises_between(GCLK, n + 0.75, n + 1.75) == 0,
           $sformatf("EN high while CLK is low: %0d gclk edges before edge %0d, expected 0",
                     rises_between(GCLK, n + 0.75, n + 1.75), n + 2));
     expect_change("EN high while CLK is low", GCLK, 1'b1, n + 0.75, n + 2);
     expect_frame("EN high while CLK is low, frame", k, 1'b1);
 
-    // power-down entry from the integration, as from the high phase
+    // power-down entry from the integration
     n = int'(k) + FRAME_CYCLES + 50;
     drive_en_low_phase(1'b0, n);
-    expect_entry("EN low while CLK is low", n, 40);
+    expect_entry("EN low while CLK is low", n + LATENCY_LOW, 40);
 
-    // a two-cycle pulse gives a wake of two cycles with hold on
+    // a one-cycle pulse in power-down gives a wake of two cycles with hold on
     n = now_cycle();
     drive_en_low_phase(1'b1, n);
-    drive_en_low_phase(1'b0, n + 2);
-    expect_entry("EN pulse while CLK is low", n + 2, 40);
-    expect_change("EN pulse while CLK is low", EN_A, 1'b1, n, n + 4);
+    drive_en_low_phase(1'b0, n + 1);
+    expect_entry("EN pulse while CLK is low", n + 1 + LATENCY_LOW, 40);
+    expect_change("EN pulse while CLK is low", EN_A, 1'b1, n, n + LATENCY_LOW);
     expect_steady("EN pulse while CLK is low", HOLD, n, now_cycle());
 
-    // with the gate running, while leaving, the wake comes at the third edge
+    // up again while leaving, with the gate running
     n = now_cycle();
     drive_en(1'b1, n);
-    expect_wake("EN high while CLK is low and leaving, wake", n + 3, 0, 1'b0, k);
+    expect_wake("EN high while CLK is low and leaving, wake", n + LATENCY_HIGH, 0, 1'b0, k);
     n = int'(k) + 40;
     drive_en(1'b0, n);
-    drive_en_low_phase(1'b1, n + 2);
-    expect_entry("EN high while CLK is low and leaving", n, 0);
-    expect_wake("EN high while CLK is low and leaving, wake again", n + 5, 0, 1'b0, k);
+    drive_en_low_phase(1'b1, n + LATENCY_HIGH);
+    expect_entry("EN high while CLK is low and leaving", n + LATENCY_HIGH, 0);
+    expect_wake("EN high while CLK is low and leaving, wake again",
+                n + LATENCY_HIGH + LATENCY_LOW, 0, 1'b0, k);
     expect_frame("EN high while CLK is low and leaving, frame", k, 1'b0);
     n = now_cycle();
     drive_en(1'b0, n);
-    expect_entry("EN high while CLK is low and leaving, power-down", n, 40);
+    expect_entry("EN high while CLK is low and leaving, power-down", n + LATENCY_HIGH, 40);
 
     // -------------------------------------------------------------------------
     // RST_N in a frame
@@ -577,13 +583,15 @@ module seq_tb;
     settle = 2'd1;
     n = now_cycle();
     drive_en(1'b1, n);
-    expect_wake("RST_N in integration, wake", n + 3, 1, 1'b0, k);
+    expect_wake("RST_N in integration, wake", n + LATENCY_HIGH, 1, 1'b0, k);
     expect_frame("RST_N in integration, frame", k, 1'b1);
     reset_in_frame("RST_N in integration", k + FRAME_CYCLES + 40.3, 10);
+    // The first gated edge after the release only starts the synchroniser, so
+    // the wake comes one edge later than after EN.
     n = now_cycle();
     run_to(n + 0.25);
     rst_n = 1'b1;
-    expect_wake("RST_N in integration, wake after release", n + 3, 1, 1'b1, k);
+    expect_wake("RST_N in integration, wake after release", n + LATENCY_HIGH + 1, 1, 1'b1, k);
     for (int frame = 0; frame < 2; frame++)
       expect_frame($sformatf("RST_N in integration, frame %0d after release", frame),
                    k + frame * FRAME_CYCLES, 1'b1);
@@ -605,7 +613,7 @@ module seq_tb;
       expect_steady("RST_N in the hold phase", line, n, n + 180.25);
     n = now_cycle();
     drive_en(1'b1, n);
-    expect_wake("RST_N in the hold phase, wake", n + 3, 1, 1'b0, k);
+    expect_wake("RST_N in the hold phase, wake", n + LATENCY_HIGH, 1, 1'b0, k);
     expect_frame("RST_N in the hold phase, frame", k, 1'b0);
 
     // RST_N in wake, then EN in the middle of the first count, which the
@@ -613,7 +621,7 @@ module seq_tb;
     settle = 2'd0;
     n = now_cycle();
     drive_en(1'b0, n);
-    expect_entry("RST_N in wake, power-down", n, 40);
+    expect_entry("RST_N in wake, power-down", n + LATENCY_HIGH, 40);
     n = now_cycle();
     drive_en(1'b1, n);
     reset_in_frame("RST_N in wake", n + 10.3, 5);
@@ -622,7 +630,7 @@ module seq_tb;
     run_to(n + 0.25);
     rst_n = 1'b1;
     drive_en(1'b1, n + 30);
-    expect_wake("EN in the first count", n + 33, 0, 1'b1, k);
+    expect_wake("EN in the first count", n + 30 + LATENCY_HIGH, 0, 1'b1, k);
     expect_frame("EN in the first count, frame", k, 1'b0);
 
     // -------------------------------------------------------------------------
