@@ -370,12 +370,21 @@ benches, on the schematic.
   checks). The frame table does not fix that latency, so the latch remains the
   candidate once its latency is stated and checked.
 
-6.3 Request latch with the first count on its input in reset
-  The arrangement that was kept puts a latch open while CLK is high between
-  EN and the clock gate, leaves the synchroniser on the gated clock, and feeds
-  the latch with EN or the pending first count, so that RST_N no longer opens
-  the gate directly. With that input, which is high throughout reset, the
-  sequencer drew 62.45 nA in power-down with CLK running (seqsupply bench,
-  tt_3v3_27). Holding the input low while RST_N is low brought it to
-  57.217 nA. The EN-to-wake latency is now stated for both phases of CLK in
-  the sequencer document, section 3.1.
+6.3 Request latch in front of a flop synchroniser
+  A latch open while CLK is high was placed between EN and the clock gate, with
+  both synchroniser flops left on the gated clock. It kept the latency of EN
+  changed while CLK is high, but added one edge for EN changed while CLK is
+  low with the gate shut. The wake and frame benches change EN while CLK is
+  low, and the wake bench gave 26.4242 us at tt_3v3_27 against 25.4243 us
+  before. The frame bench averages the frame current up to 1 us before the end
+  of its run, so that edge would have pushed the average past the end (read
+  from the deck, not run). The latch was made the synchroniser's first stage
+  instead, which keeps the low-phase latency and moves the high-phase one by an
+  edge.
+
+6.4 First count's request on the latch input in reset
+  The first stage carries the first count's request after reset. With that
+  request on its input while RST_N was low, the sequencer drew 62.45 nA in
+  power-down with CLK running for the arrangement of 6.3 and 62.87 nA for the
+  final one (seqsupply bench, tt_3v3_27). Gating the request with RST_N
+  brought them to 57.22 nA and 57.25 nA.

@@ -50,28 +50,31 @@ the derate is read back from the final SDC.
 figure                            limit       result     corner
 ================================  ==========  =========  =========
 setup slack                       0 ns min    0.0000 ns  slow
-hold slack                        0 ns min    0.0967 ns  fast
+hold slack                        0 ns min    0.1099 ns  fast
 setup slack                       none        0.0000 ns  fast
-hold slack                        none        0.3444 ns  slow
+hold slack                        none        0.3300 ns  slow
 routing violations                0 max       0          none
 derate                            5 % min     5 %        none
-leakage, EN low, fill included    none        41.11 nA   typical
+leakage, EN low, fill included    none        46.21 nA   typical
 ================================  ==========  =========  =========
 
-The worst setup slack is the D pin of the clock gate's request
-latch (sg13g2_dlhrq_1), which OpenSTA gives as zero because EN and RST_N, with
+The worst setup slack is the D pin of the EN synchroniser's first stage
+(sg13g2_dlhrq_1), which OpenSTA gives as zero because EN and RST_N, with
 their 200 ns input delay, arrive while the latch is open and the time is
-borrowed. The borrowed time is checked on the path from the latch into the
-gate's enable, which has 799.00 ns of setup slack at slow and 0.32 ns of hold
-slack at fast (OpenSTA on the final database, extraction and SDC of the same
-run). The worst setup slack at slow outside the latch is 298.63 ns, at the
-clamp and smp outputs.
+borrowed. The borrowed time is checked on the paths out of the latch, which
+have 798.96 ns of setup slack at slow into the gate's enable, and 0.34 ns
+into the gate and 0.11 ns into the synchroniser's second stage of hold slack
+at fast (OpenSTA on the final database, extraction and SDC of the same run).
+The worst setup slack at slow outside the latch is 298.63 ns, at the clamp and
+smp outputs. The worst hold slack at fast is the second stage's.
 
-The block holds 239 cells besides fill (25 flops, the request latch, the clock
-gate, 30 timing-repair buffers, 8 of them delay cells for hold, and 18 clock
-buffers and inverters), with 3331 um2 of cell area at 36% utilisation. Synthesis in
-``make rtl`` gives 158 cells. The leakage is report_power's figure from the
-typical Liberty at 1.2 V, and stands beside the 57.2 nA that the seqsupply
-bench measures on the standard cells at transistor level. The flow's own
+The block holds 230 cells besides fill (25 flops, the EN synchroniser's
+latch, the clock gate, 28 timing-repair buffers, 5 of them delay cells for
+hold, and 18 clock buffers and inverters), with 3246 um2 of cell area at 35%
+utilisation. Synthesis in ``make rtl`` gives 160 cells, within the sequencer's
+budget of 180, and the repair and clock-tree cells of the routed block take it
+past that budget. The leakage is report_power's figure from the typical
+Liberty at 1.2 V, and stands beside the 57.3 nA that the seqsupply bench
+measures on the standard cells at transistor level. The flow's own
 KLayout DRC and its LVS were not run. The KLayout deck reports whole-area
 density errors on a block this small, and the flow's LVS fails as installed.

@@ -27,15 +27,16 @@ frame                       rst falls at edge k, clamp at k + 1/2, smp at
                             smp rise at k + 108 1/2, next frame at k + 110
 READY, VALID                READY from k for the whole run, VALID from
                             k + 101 to k + 108
-wake                        en_a at the edge given in section 3, hold for
-                            20 cycles, then the settle count with hold low
+wake                        en_a at the edge given in section 3.1, hold
+                            for 20 cycles, then the settle count with hold
+                            low
 settle count                64, 160, 480 and 1280 cycles for SETTLE 0 to 3,
                             bleed for the first half
 first count after RST_N     one settle count on hold, in power-down or
                             added to the first wake
-power-down entry            hold at the third edge after EN falls, en_a one
+power-down entry            hold at the edge given in section 3.1, en_a one
                             cycle later, clock gate shut
-EN while CLK is low         wake, power-down entry, a two-cycle pulse and a
+EN while CLK is low         wake, power-down entry, a one-cycle pulse and a
                             return while leaving, with EN changed a quarter
                             cycle after a falling edge, and no gated edge
                             before the second rising edge after EN
@@ -82,45 +83,47 @@ the rising edge, gives 242 failed checks.
 ====================
 
 A latch clock gate (sg13g2_lgcp_1) at the CLK input stops every flop in
-power-down. EN reaches its enable only through a request latch
-(sg13g2_dlhrq_1) open while CLK is high and cleared by RST_N, and through the
-EN synchroniser's two flops on the gated clock. The request latch takes EN
-and the pending first count after reset, and the gate's enable is the OR of
-the request, both synchroniser flops and every state other than OFF.
+power-down. EN reaches its enable only through the first stage of the EN
+synchroniser, a latch (sg13g2_dlhrq_1) on the free clock that is open while
+CLK is high and cleared by RST_N. The second stage is a flop on the gated
+clock. The gate's enable is the OR of both stages, the pending first count
+after reset and every state other than OFF.
 
-The gate's own latch is open while CLK is low. The request latch moves only
-while CLK is high, when the gate's latch is closed, so its output never changes
-in the gate's window at the rising edge, and a value caught metastable at a
-falling edge has the low half-cycle (500 ns) to settle before the gate samples
-it. Every other term of the enable comes from a flop on the gated clock. RST_N
-clears the request latch, and the latch passes the release only while CLK is
-high, so the gated clock starts at least half a cycle after every flop has
-left reset. Assertion of RST_N is asynchronous, and a runt pulse on the gated
-clock at that instant reaches only flops that are held in reset.
+The gate's own latch is open while CLK is low. The first stage moves only
+while CLK is high, when the gate's latch is closed, so its output never
+changes in the gate's window at the rising edge, and a value caught
+metastable at a falling edge has the low half-cycle (500 ns) to settle before
+the gate and the second stage sample it. Every other term of the enable comes
+from a flop on the gated clock.
+
+The first count after reset must open the gate with EN low, so the first stage
+also carries its request until the first gated edge, and the second stage
+ignores that edge. RST_N clears the first stage, which passes the release only
+while CLK is high, so the gated clock starts at least half a cycle after every
+flop has left reset. Assertion of RST_N is asynchronous, and a runt pulse on
+the gated clock at that instant reaches only flops that are held in reset.
 
 3.1 EN latency
 --------------
 
-The latency below is counted in rising edges of CLK after the edge of EN, and
-holds for EN steady for two cycles or more. The gate is shut in power-down once
-the first count after reset has finished and the synchroniser is empty. It
-runs during the first count, while a state other than OFF is left, and while EN
-is still in the synchroniser.
+EN is held by the first stage from the first falling edge of CLK after it
+changes, and the state machine acts 1.5 cycles later whether the gate was shut
+or running. The table below counts rising edges of CLK after the edge of EN,
+or after the release of RST_N.
 
 ==========================  ====================  ===================
-EN edge                     CLK high at the edge  CLK low at the edge
+event                       CLK high at the edge  CLK low at the edge
 ==========================  ====================  ===================
-rises, gate shut            en_a at the 3rd       en_a at the 4th
-rises, gate running         en_a at the 3rd       en_a at the 3rd
-falls (power-down entry)    hold at the 3rd,      hold at the 3rd,
-                            en_a at the 4th       en_a at the 4th
+EN rises                    en_a at the 2nd       en_a at the 3rd
+EN falls (power-down        hold at the 2nd,      hold at the 3rd,
+entry)                      en_a at the 3rd       en_a at the 4th
+RST_N released, EN high     en_a at the 3rd       en_a at the 4th
 ==========================  ====================  ===================
 
-With the gate shut, EN that rises while CLK is low passes the request latch at
-the next rising edge, and the gated clock starts one edge later. An EN level
-that lasts less than two cycles can be missed, because the first
-synchroniser flop may sample it only after it has gone. An EN edge within the
-latch's window at the falling edge gives either column's latency.
+An EN level that lasts one cycle or more always reaches the state machine,
+and a shorter one may not. An EN edge within the latch's window at the
+falling edge gives either column's latency. The wake, settle, frame and
+power-down counts that follow are those of section 1.1.
 
 3.2 Figures
 -----------
@@ -128,23 +131,21 @@ latch's window at the falling edge gives either column's latency.
 The figures below come from this arrangement. The supply currents are from
 the synthesised netlist with every standard cell at transistor level (seqsupply
 bench, tt_3v3_27), and the timing from OpenSTA on the block that
-``scripts/flow`` routed, with its extraction. The flow's own figures are given
-in the sequencer flow document, section 3.
+``scripts/flow`` routed, with its extraction. The flow's own figures are in
+the sequencer flow document, section 3.
 
-=============================================  ================  =========
-figure                                         result            corner
-=============================================  ================  =========
-seq_power_down, reset with CLK running         57.21709 nA       tt_3v3_27
-seq_power_active, first count                  0.8572522 uW      tt_3v3_27
-setup slack, request latch into the gate       799.00 ns         slow
-hold slack, request latch into the gate        0.32 ns           fast
-cells after synthesis (``make rtl``)           158               none
-=============================================  ================  =========
+==============================================  ================  =========
+figure                                          result            corner
+==============================================  ================  =========
+seq_power_down, reset with CLK running          57.25421 nA       tt_3v3_27
+seq_power_active, first count                   0.8552101 uW      tt_3v3_27
+setup slack, first stage into the gate          798.96 ns         slow
+hold slack, first stage into the gate           0.34 ns           fast
+hold slack, first stage into the second         0.11 ns           fast
+cells after synthesis (``make rtl``)            160               none
+==============================================  ================  =========
 
-The 60 nA share of the power-down current leaves 2.8 nA. The request latch's
-input is held low while RST_N is low. With the pending first count on that
-input in reset, the same bench gave 62.45 nA. The metastability argument
-above was not simulated. The zero-delay testbench and reset test cannot show a
-runt pulse, and the timing checks cover only the synchronous paths into the
-gate.
-
+The 60 nA share of the power-down current leaves 2.7 nA. The metastability
+argument above was not simulated. The zero-delay testbench and reset test
+cannot show a runt pulse, and the timing checks cover only the synchronous
+paths into the gate and the second stage.

@@ -50,7 +50,8 @@ module seq (
   // second stage sample it. The same latch carries the first count's request
   // until the gated clock has started, so the release of RST_N opens the gate
   // half a cycle or more after every flop has left reset. RST_N keeps that
-  // request off the latch input in reset, which saves 5 nA in power-down.
+  // request off the latch input in reset, where it costs 5.6 nA with CLK
+  // running.
   gate_latch u_en_meta (
     .clk   (clk),
     .rst_n (rst_n),
