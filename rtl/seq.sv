@@ -52,7 +52,7 @@ module seq (
   // half a cycle or more after every flop has left reset. RST_N keeps that
   // request off the latch input in reset, where it costs 5.6 nA with CLK
   // running.
-  gate_latch u_en_meta (
+  sync_latch u_en_meta (
     .clk   (clk),
     .rst_n (rst_n),
     .d     (en | (first & rst_n & !started)),
@@ -73,7 +73,7 @@ module seq (
   // The gate stays open until the power-down entry has finished and both
   // synchroniser stages are low, so a short EN pulse is never left half-way
   // in the synchroniser, and after reset until the electrode has had one
-  // settle count on hold.
+  // settle count on hold. It is shut during reset.
   clock_gate u_gate (
     .clk    (clk),
     .enable (en_meta | en_sync | (first & started) | (state != OFF)),
@@ -221,7 +221,7 @@ endmodule
 // =============================================================================
 // Latch open while the clock is high
 // =============================================================================
-module gate_latch (
+module sync_latch (
   input  logic clk,
   input  logic rst_n,
   input  logic d,
