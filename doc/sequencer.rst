@@ -145,7 +145,11 @@ hold slack, first stage into the second         0.11 ns           fast
 cells after synthesis (``make rtl``)            160               none
 ==============================================  ================  =========
 
-The 60 nA share of the power-down current leaves 2.7 nA. The metastability
+The 60 nA share of the power-down current leaves 2.7 nA. The wake and frame
+benches change EN while CLK is low, so their latency is that of the earlier
+flop synchroniser. At tt_3v3_27, with the extracted core, they gave a wake of
+25.4243 us and function_tt of 1.174711 V, as before, with the first frame's
+reset falling at 353.51 us. The metastability
 argument above was not simulated. The zero-delay testbench and reset test
 cannot show a runt pulse, and the timing checks cover only the synchronous
 paths into the gate and the second stage.
