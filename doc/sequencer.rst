@@ -120,8 +120,9 @@ entry)                      en_a at the 3rd       en_a at the 4th
 RST_N released, EN high     en_a at the 3rd       en_a at the 4th
 ==========================  ====================  ===================
 
-An EN level that lasts one cycle or more always reaches the state machine,
-and a shorter one may not. An EN edge within the latch's window at the
+An EN level that lasts one cycle or more always passes the synchroniser, and a
+shorter one may not. The state machine goes from LEAVE to OFF whatever EN is,
+so a return of EN that has left the synchroniser by then is not seen. An EN edge within the latch's window at the
 falling edge gives either column's latency. The wake, settle, frame and
 power-down counts that follow are those of section 1.1.
 
