@@ -43,6 +43,13 @@ SIZES = {
     "pstat.xmbi2":  ("nmosHV", 0.5, 0.5, 1),
     "pstat.xmbu":   ("pmosHV", 0.5, 0.5, 1),
     "pstat.xmbd":   ("nmosHV", 0.3, 100, 1),
+    "pstat.xman":   ("nmosHV", 0.3, 30,  1),
+    "pstat.xmap":   ("pmosHV", 4,   1,   1),
+    "pstat.xmab":   ("pmosHV", 0.3, 5,   1),
+    "pstat.xmaq":   ("nmosHV", 20,  1,   2),
+    "pstat.xmac":   ("pmosHV", 0.3, 5,   1),
+    "pstat.xmad":   ("nmosHV", 0.3, 4,   1),
+    "pstat.xmas":   ("nmosHV", 0.3, 4,   1),
     "integ.xmrst":  ("pmosHV", 0.5, 0.5, 1),
     "integ.xmcat":  ("nmosHV", 40,  0.5, 4),
     "cds.xmsn":     ("nmosHV", 1,   0.5, 1),
@@ -150,13 +157,13 @@ def shapes_of(cell, layer):
 # Each channel lists its nets bottom to top: the nets of the row below first,
 # those of the row above last, so that risers from the two rows never overlap.
 CHANNELS = {
-    "c1": ["bleed_n", "slow", "nbias", "sink", "SN", "mid"],
+    "c1": ["ap", "ay", "bleed_n", "slow", "nbias", "sink", "SN", "mid"],
     "c2": ["slow", "nd", "n1", "nbias", "SN", "pb", "vg", "gate", "INT", "VREF", "A", "vclamp",
-           "VSS", "mid", "VOUT"],
-    "c3": ["smp", "smp_b", "clamp", "hold", "bleed", "en_a", "en_b", "bleed_n", "lim", "vg", "n1",
-           "gate", "mid", "SN", "VREF", "INT", "vclamp", "H", "VDD", "A"],
-    "c4": ["rst_b", "smp_b", "smp", "bleed", "en_a", "en_b", "bleed_n", "slow", "pb", "lim", "vg",
-           "VOUT", "pbias", "INT", "tail"],
+           "VSS", "mid", "VOUT", "ay", "ax"],
+    "c3": ["ax", "smp", "smp_b", "clamp", "hold", "bleed", "en_a", "en_b", "bleed_n", "lim", "vg",
+           "n1", "gate", "mid", "SN", "VREF", "INT", "vclamp", "H", "VDD", "A"],
+    "c4": ["ap", "ax", "rst_b", "smp_b", "smp", "bleed", "en_a", "en_b", "bleed_n", "slow", "pb",
+           "lim", "vg", "VOUT", "pbias", "INT", "tail"],
     "c5": ["VREF", "nd", "INT", "A", "H", "VSS", "slow", "gate", "SN", "n1"],
 }
 channel_base = {}
@@ -313,6 +320,9 @@ for name, height, channel in ROWS:
 n0 = Row("nmosHV", row_y["n0"], row_height["n0"], None, "c1")
 mos(n0, "pstat.xmbd", "bleed_n", "slow", "VSS")
 mos(n0, "pstat.xmbl", "nbias", "sink", "VSS")
+mos(n0, "pstat.xman", "nbias", "ap", "VSS")
+mos(n0, "pstat.xmad", "ay", "ay", "VSS")
+mos(n0, "pstat.xmas", "ay", "SN", "VSS")
 tap_strip(n0, -0.5, n0.x)
 
 # row N1: the OTA's loads interdigitated, the bias sink
@@ -339,12 +349,15 @@ mos(n2, "pstat.xmbi2", "bleed", "bleed_n", "VSS")
 mos(n2, "cds.xmsn", "smp", "INT", "A")
 mos(n2, "cds.xmdn", "smp_b", "A", "A", shorted=True)
 mos(n2, "cds.xmcl", "clamp", "H", "vclamp")
+mos(n2, "pstat.xmaq", "gate", "ax", "VREF")
 tap_strip(n2, -0.5, n2.x)
 tap_drop("VSS", n2, n2.x - 1.0, "c2")
 n2.x += 2.0
 own_well(n2, "ota.xmb", "VREF", "VSS", "mid")
 n2.x += 3.0
 own_well(n2, "cds.xmfol", "H", "VSS", "VOUT")
+n2.x += 3.0
+own_well(n2, "pstat.xmac", "VREF", "ay", "ax")
 n2_right = n2.x
 
 # row P1: current sources, power-down and reset switches
@@ -362,6 +375,8 @@ mos(p1, "pstat.xmbu", "bleed_n", "slow", "VDD")
 mos(p1, "integ.xmrst", "rst_b", "INT", "VDD")
 mos(p1, "cds.xmsp", "smp_b", "INT", "A")
 mos(p1, "cds.xmdp", "smp", "A", "A", shorted=True)
+mos(p1, "pstat.xmap", "ap", "ap", "VDD")
+mos(p1, "pstat.xmab", "ap", "ax", "VDD")
 tap_strip(p1, -0.5, p1.x)
 tap_drop("VDD", p1, p1.x - 1.0, "c3")
 
@@ -382,7 +397,7 @@ label("m1", "VSS", -0.6, n0.strip_y + 0.5)
 label("m1", "VDD", -0.6, p1.strip_y + 0.5)
 p_right = max(p1.x, p2.x)
 rect("nwell", -1.4, p1.strip_y - 0.9, p_right + 0.8, p2.y + p2.height + 0.62)
-rect("tgo", -1.6, n0.strip_y - 0.8, max(p_right, n2_right) + 1.0, p2.y + p2.height + 1.2)
+rect("tgo", -1.6, n0.strip_y - 0.8, max(p_right, n2_right, n0.x, n1.x) + 1.0, p2.y + p2.height + 1.2)
 
 # ------------------------------------------------------------------------------
 # Capacitors
@@ -515,7 +530,8 @@ RISERS = {
     "en_a":    45,    "en_b":    47,    "n1":      50,    "mid":     51.5,  "bleed_n": 53,
     "bleed":   54,    "smp":     55.5,  "smp_b":   56.5,  "VREF":    57.5,  "SN":      58.5,
     "A":       60.5,  "VSS":     62,    "H":       64,    "VOUT":    76,    "vg":      105.5,
-    "pb":      108,   "slow":    112,   "nbias":   113,
+    "pb":      108,   "slow":    112,   "nbias":   113,   "ap":      33,    "ax":      34.5,
+    "ay":      36,
 }
 for net, x in RISERS.items():
     channels = [c for c in CHANNELS if points.get((c, net))]
