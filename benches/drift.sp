@@ -12,7 +12,10 @@
 .csparam iscale_cs={iscale}
 
 * tens of pA are a fraction of a mV over the window
-.option reltol=1e-5
+* The figures are leakages of a few pA, and ngspice's default gmin puts about
+* 1 pA across each junction, so the zero-input operating point has no solution
+* near the anodic sink's handover at some corners.
+.option reltol=1e-5 gmin=1e-15
 
 * ==============================================================================
 * Supplies and controls

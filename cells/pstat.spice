@@ -9,6 +9,11 @@
 xota  VDD    VSS    en_a   nbias  VREF  SN    gate  ota
 xmn   INT    gate   SN     VSS    sg13_hv_nmos  w=1u   l=20u  ng=1  $ long: low DIBL at the 1.25 V reset step, low gm at 50 nA
 
+* Below about 0.2 nA Mn's transconductance is too small to hold the margin
+* against the electrode zero, so a small capacitor carries the gate's swing
+* straight into SN.
+xcff  gate   SN            cap_cmim      w=2.6u l=2.6u         $ 10 fF: 52 deg at 10 pA, 53 deg at 50 nA
+
 * electrode isolation
 * The OTA senses SN, not WE. R_iso with the electrode's C_dl gives the zero
 * that holds the loop stable at 1 nA.
@@ -39,5 +44,20 @@ xmbi2 bleed_n bleed VSS    VSS    sg13_hv_nmos  w=0.5u l=0.5u ng=1  $ inverter
 xmbu  slow   bleed_n VDD   VDD    sg13_hv_pmos  w=0.5u l=0.5u ng=1  $ fast turn-on
 xmbd  slow   bleed_n VSS   VSS    sg13_hv_nmos  w=0.3u l=100u ng=1  $ weak: the sink fades over about 5 us
 xcbs  slow   VSS           cap_cmim      w=26u  l=26u          $ 1 pF
+
+* anodic sink
+* Mn can only source current into SN. When the electrode pushes a net current
+* into WE, the OTA turns Mn off, the replica xmaq can no longer take the whole
+* of the 0.4 nA from xmab, ax rises until xmac passes the rest into xmad, and
+* xmas takes the electrode's current from SN to VSS, so the loop stays closed.
+* xmas stays off while Mn carries more than about 4 pA. Mn and xmas conduct
+* together only near zero net current, where a few pA circulate through INT.
+xman  ap     nbias  VSS    VSS    sg13_hv_nmos  w=0.3u l=30u  ng=1  $ about 20 nA into the PMOS diode, none in power-down
+xmap  ap     ap     VDD    VDD    sg13_hv_pmos  w=4u   l=1u   ng=1  $ diode
+xmab  ax     ap     VDD    VDD    sg13_hv_pmos  w=0.3u l=5u   ng=1  $ 0.4 nA: the largest anodic current held
+xmaq  ax     gate   VREF   VSS    sg13_hv_nmos  w=20u  l=1u   ng=2  $ replica of Mn, about 100 times its current
+xmac  ay     VREF   ax     VDD    sg13_hv_pmos  w=0.5u l=0.5u ng=1  $ level shift: off while xmaq holds ax near VREF
+xmad  ay     ay     VSS    VSS    sg13_hv_nmos  w=0.3u l=4u   ng=1  $ diode
+xmas  SN     ay     VSS    VSS    sg13_hv_nmos  w=0.3u l=4u   ng=1  $ 1:1 sink, long: 0.4 pA drain leakage at 85 C
 
 .ends pstat
