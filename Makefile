@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
 
-.PHONY: all rtl seq-bench reset-test sim sweep wake wake-mismatch settle-count crossings test unit rules signoff core drc lvs pex model-check flow datasheet clean check-corner
+.PHONY: all rtl seq-bench reset-test sim sweep wake wake-mismatch settle-count crossings anodic FORCE test unit rules signoff core drc lvs pex model-check flow datasheet clean check-corner
 
 all: rtl
 
@@ -67,6 +67,28 @@ settle-count: check-corner rtl
 # the short benches at the crossings of the ranges, outside CI
 crossings:
 	scripts/crossings
+
+# the anodic bench over 100 frames at -100 pA, -10 pA and zero, one thread a
+# run, outside CI; SCHEMATIC=1 simulates the core's schematic
+ANODIC_CORNER ?= ss_3v0_m40
+ANODIC_JOBS   ?= 3
+ANODIC_RUNS   := 100p 10p 0
+ANODIC_LOGS   := $(foreach run,$(ANODIC_RUNS),build/sim/anodic-$(run).log)
+anodic_iin_100p := -1e-10
+anodic_iin_10p  := -1e-11
+anodic_iin_0    := 0
+
+anodic: core
+	@$(MAKE) --no-print-directory -j$(ANODIC_JOBS) $(ANODIC_LOGS)
+	@grep -h '^anodic ' $(ANODIC_LOGS)
+
+build/sim/anodic-%.log: FORCE
+	mkdir -p build/sim
+	signoff sim $(CONFIG) anodic --corner $(ANODIC_CORNER) $(if $(SCHEMATIC),--schematic) \
+	  --at temp=85 --at iin=$(anodic_iin_$*) --at frames=100 --out build/sim/anodic-$* > $@ 2>&1 \
+	  || { tail -n 5 $@; exit 1; }
+
+FORCE:
 
 sweep: check-corner core
 	@$(PYTHON) scripts/sweep_points.py "$(IIN)" > /dev/null

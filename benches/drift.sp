@@ -49,9 +49,8 @@ xcore0  vdd 0 en0 hold0 0 rstb0 smp0 smpb0 clamp0 nbias0 pbias0 vclamp0 vref0 we
 rs0     we0       cdl0    20k
 cdl0    cdl0      0       220p
 
-* The loop has no DC solution at exactly zero current (Mn carries only
-* leakage), so a 10 fA seed sets the operating point and is gone before reset
-* release.
+* At zero current Mn and the anodic sink share a few pA. A 10 fA seed starts
+* the operating point on Mn's side and is gone before reset release.
 iin0    cdl0      0       pwl(0 10f 1u 0)
 
 cout0   vout0     0       5p

@@ -48,9 +48,8 @@ xcore   vdd 0 en_a hold 0 rst_b smp smp_b clamp nbias pbias vclamp vref we vout 
 rs      we        cdl     20k
 cdl     cdl       0       220p
 
-* The loop has no DC solution at exactly zero current (Mn carries only
-* leakage), so a 10 fA seed sets the operating point and is gone before reset
-* release.
+* At zero current Mn and the anodic sink share a few pA. A 10 fA seed starts
+* the operating point on Mn's side and is gone before reset release.
 iin     cdl       0       pwl(0 {iin+10f} 1u {iin})
 
 cout    vout      0       5p

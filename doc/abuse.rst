@@ -5,15 +5,17 @@ horpot abuse benches
 1. Scope
 ========
 
-Three benches drive the whole channel outside its normal use. The supply-order
+Four benches drive the channel outside its normal use. The supply-order
 bench (``benches/supply_order.sp``) holds each supply alone for 1 ms. The
 overrange bench (``benches/overrange.sp``) puts a 200 nA frame and a shorted
 electrode between 50 nA frames. The settle-count run (``benches/settle_count.sp``
 through ``make settle-count``) compares the first frame after each settle count
-with the tenth.
+with the tenth. The anodic bench (``benches/anodic.sp``) runs continuous frames
+with a net current into the electrode.
 
 Every figure below is from the schematic with the kit's devices, except those
-of section 3.4, which come from the extracted core. The supply-order and overrange figures come from
+of section 3.4, which come from the extracted core. Sections 2 to 4 predate the
+anodic sink of section 5. The supply-order and overrange figures come from
 ``signoff sim`` on a copy of the configuration that lists both benches, and the
 settle-count figures from ``make settle-count``. All runs used the same state of
 ``cells/``, which held uncommitted changes to ``cds``, ``integ``, ``ota`` and
@@ -345,7 +347,111 @@ The run covers neither the extreme corners nor mismatch samples, so the OTA's
 random offset, for which the settling sink is there, plays no part in these
 figures.
 
-5. Simulation cost
+5. Net anodic current
+=====================
+
+5.1 Sink
+--------
+
+Mn can only source current into SN. A net current into the electrode, from a
+zero-oxygen calibration point or from leakage into the WE pin when hot, would
+turn Mn off and leave WE rising at I/C_dl (about 450 mV/s at -100 pA on the
+nominal electrode). A sink in the potentiostat, controlled by the loop itself,
+takes that current from SN to VSS.
+
+The replica xmaq shares Mn's gate, has its source at VREF and carries about
+100 times Mn's current. While Mn carries more than about 4 pA the replica takes
+the whole of the 0.4 nA from xmab and holds ax near VREF, so the level shift
+xmac, the diode xmad and the sink xmas are off. When the OTA turns Mn off, ax
+rises until xmac passes the rest of the 0.4 nA into xmad, and xmas takes the
+same current from SN. The OTA then sets the sink's current as it sets Mn's. A
+10 fF capacitor from the gate to SN keeps the loop stable while the sink's own
+nodes run at a few pA. The devices are listed in the table below.
+
++--------+-----------+-------------------------------------------------------+
+| device | W/L, um   | role                                                  |
++========+===========+=======================================================+
+| xman   | 0.3/30    | about 20 nA from nbias into xmap, none in power-down  |
++--------+-----------+-------------------------------------------------------+
+| xmap   | 4/1       | PMOS diode                                            |
++--------+-----------+-------------------------------------------------------+
+| xmab   | 0.3/5     | 0.4 nA into ax, the largest anodic current held       |
++--------+-----------+-------------------------------------------------------+
+| xmaq   | 20/1, 2 f | replica of Mn, source at VREF                         |
++--------+-----------+-------------------------------------------------------+
+| xmac   | 0.5/0.5   | PMOS level shift, gate at VREF, body on VDD           |
++--------+-----------+-------------------------------------------------------+
+| xmad   | 0.3/4     | NMOS diode                                            |
++--------+-----------+-------------------------------------------------------+
+| xmas   | 0.3/4     | sink from SN to VSS, long against drain leakage       |
++--------+-----------+-------------------------------------------------------+
+| xcff   | 2.6 x 2.6 | cap_cmim from the gate to SN, 10 fF                   |
++--------+-----------+-------------------------------------------------------+
+
+Near zero net current Mn and xmas both conduct, and 2 to 4 pA circulate from
+INT through Mn and xmas. The window integrates this like a leakage. xmas leaks
+about 0.4 pA from SN at ff_3v6_85, 85 C. The replica's 0.4 nA flows into the
+VREF pin. In power-down nbias and the gate are at VSS, so nothing drives the
+sink, and xmas draws below 1 pA from SN, which hold ties to VREF.
+
+The operating points of the benches put the DC solution at zero input, where
+the loop rests on a few pA. The drift and anodic benches therefore set ngspice's
+gmin to 1e-15, because the default puts about 1 pA across every junction and
+the operating point then failed at ss_3v0_m40.
+
+5.2 Bench
+---------
+
+The core and the bias are driven from sources through 1 kOhm with 5 ns edges.
+Frames start at 20 us and repeat every 110 us: reset released at the frame's
+start, clamp open 0.5 us later, sample taken at 100.5 us, reset from 101 us,
+clamp and sample closed at 108.5 us. Hold and bleed stay low. The nominal
+electrode (20 kOhm, 220 pF) carries 1 nA for the operating point and steps to
+the bench's current at 10 us, at 85 C. The bench prints two figures:
+
+* ``excursion_mv``, the largest distance of WE from its level just before the
+  step, over all frames.
+* ``rate_mv_s``, the change of WE over the last ten frames, taken 1 us before
+  each frame's end, divided by their time.
+
+The rows anodic_excursion (1 mV) and anodic_rate (10 mV/s) judge 20 frames at
+-100 pA at ss_3v0_m40, where WE ran away fastest without the sink, and at
+ff_3v6_85, where the junctions leak most.
+
+5.3 Figures
+-----------
+
+The table below gives the row figures from ``signoff sim`` of the anodic bench
+on the schematic, without and with the sink.
+
++------------------+------------------+----------------+------------------+----------------+
+| corner           | excursion, mV,   | rate, mV/s,    | excursion, mV,   | rate, mV/s,    |
+|                  | without the sink | without        | with the sink    | with           |
++==================+==================+================+==================+================+
+| ss_3v0_m40, 85 C | 1.1038           | 452.72         | 0.16187          | 0              |
++------------------+------------------+----------------+------------------+----------------+
+| ff_3v6_85, 85 C  | 1.0593           | 442.57         | 0.12838          | 0              |
++------------------+------------------+----------------+------------------+----------------+
+
+Most of the excursion is the 0.1 mV that 1 nA dropped across R_iso before the
+step. WE settles within five frames at -100 pA and then repeats to within
+0.1 uV from frame to frame.
+
+``make anodic`` runs the bench over 100 frames at -100 pA, -10 pA and zero, one
+thread a run, and prints the bench's line of each (``SCHEMATIC=1`` for the
+schematic of the core, ``ANODIC_CORNER`` for the corner, ss_3v0_m40 by default).
+The table below gives what it printed on the schematic.
+
+ANODIC_TABLE
+
+The net anodic current that the sink holds is its 0.4 nA less the replica's
+share. Operating points of the same circuit held WE at -0.3 nA at every corner
+at 27 C and 85 C, and at -0.25 nA at -40 C. Beyond that the sink is at its
+limit and WE rises at the excess current over C_dl. While the current is
+anodic, Mn carries only the few pA of the handover, so each frame reads about
+zero.
+
+6. Simulation cost
 ==================
 
 The table below records the CPU time of one run on this machine.

@@ -191,6 +191,33 @@ benches, on the schematic.
   48.4 at ff_3v6_85), and the margin at 10 pA rises from 42.0 to 44.3 degrees
   at ss_3v0_m40.
 
+2.16 Anodic sink without a capacitor from gate to SN
+  The first anodic sink (replica, level shift and 1:1 mirror on SN, no other
+  change) held WE at -100 pA but did not settle. At ff_3v6_85, 85 C, the gate
+  swung between 0.64 and 1.0 V with a period of about 220 us, WE moved by about
+  40 uV, and the rate over the last ten frames read 40 mV/s (anodic bench,
+  schematic). The loop bench gave 9 degrees at -100 pA on the smallest
+  electrode, because the sink's own nodes add poles at a few pA of current. A
+  10 fF cap_cmim from the gate to SN carries the gate's swing straight into SN
+  above the loop's crossover, and the rate is now 0 at ss_3v0_m40 and
+  ff_3v6_85. The same capacitor lifts the schematic's margin at 10 pA from 17 to
+  52 degrees.
+
+2.17 Leakage of the anodic sink
+  A sink NMOS of 1/0.5 leaked 4.2 pA from SN at ff_3v6_85, 85 C, with its gate
+  at VSS, all of it integrated by INT. The sink and its diode are now 0.3/4,
+  which leak about 0.4 pA. With the level-shift PMOS in a well of its own (body
+  on its source) the zero-input operating point converged more often, but its
+  lower threshold let 7 pA into the diode at 1 nA, so its body stays on VDD.
+
+2.18 Zero-input operating point with the anodic sink
+  At zero input the loop rests where Mn and the sink both carry a few pA. With
+  ngspice's default gmin of 1 pS across every junction the operating point
+  failed at ss_3v0_m40 (gmin and source stepping), and the transient's own
+  start left SN 122 mV below VREF, so the drift bench read 52957 pA. The drift
+  and anodic benches now set gmin to 1e-15, as every bench of a few pA should,
+  and the operating point converges at the three corners.
+
 3. Integrator and CDS
 =====================
 
