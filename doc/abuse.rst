@@ -379,7 +379,7 @@ nodes run at a few pA. The devices are listed in the table below.
 +--------+-----------+-------------------------------------------------------+
 | xmaq   | 20/1, 2 f | replica of Mn, source at VREF                         |
 +--------+-----------+-------------------------------------------------------+
-| xmac   | 0.5/0.5   | PMOS level shift, gate at VREF, body on VDD           |
+| xmac   | 0.3/5     | PMOS level shift, gate at VREF, own well on ax        |
 +--------+-----------+-------------------------------------------------------+
 | xmad   | 0.3/4     | NMOS diode                                            |
 +--------+-----------+-------------------------------------------------------+
@@ -388,11 +388,13 @@ nodes run at a few pA. The devices are listed in the table below.
 | xcff   | 2.6 x 2.6 | cap_cmim from the gate to SN, 10 fF                   |
 +--------+-----------+-------------------------------------------------------+
 
-Near zero net current Mn and xmas both conduct, and 2 to 4 pA circulate from
-INT through Mn and xmas. The window integrates this like a leakage. xmas leaks
-about 0.4 pA from SN at ff_3v6_85, 85 C. The replica's 0.4 nA flows into the
-VREF pin. In power-down nbias and the gate are at VSS, so nothing drives the
-sink, and xmas draws below 1 pA from SN, which hold ties to VREF.
+Near zero net current Mn and xmas both conduct, and about 4 pA circulate from
+INT through Mn and xmas. The window integrates this like a leakage. At higher
+input currents xmas only leaks, about 0.4 pA from SN at ff_3v6_85, 85 C. The
+replica's current flows into the VREF pin (0.43 nA at 1 nA, 0.33 nA at
+-100 pA, ff_3v6_85, 85 C). In power-down nbias and the gate are at VSS, so
+nothing drives the sink, and xmas draws 1.05 pA from SN at ff_3v6_85, 85 C,
+which hold supplies from VREF.
 
 The operating points of the benches put the DC solution at zero input, where
 the loop rests on a few pA. The drift and anodic benches therefore set ngspice's
@@ -428,9 +430,9 @@ on the schematic, without and with the sink.
 | corner           | excursion, mV,   | rate, mV/s,    | excursion, mV,   | rate, mV/s,    |
 |                  | without the sink | without        | with the sink    | with           |
 +==================+==================+================+==================+================+
-| ss_3v0_m40, 85 C | 1.1038           | 452.72         | 0.16187          | 0              |
+| ss_3v0_m40, 85 C | 1.1038           | 452.72         | 0.15849          | 0              |
 +------------------+------------------+----------------+------------------+----------------+
-| ff_3v6_85, 85 C  | 1.0593           | 442.57         | 0.12838          | 0              |
+| ff_3v6_85, 85 C  | 1.0593           | 442.57         | 0.12519          | 0.0055455      |
 +------------------+------------------+----------------+------------------+----------------+
 
 Most of the excursion is the 0.1 mV that 1 nA dropped across R_iso before the
@@ -442,14 +444,29 @@ thread a run, and prints the bench's line of each (``SCHEMATIC=1`` for the
 schematic of the core, ``ANODIC_CORNER`` for the corner, ss_3v0_m40 by default).
 The table below gives what it printed on the schematic.
 
-ANODIC_TABLE
++---------+------------------+--------------+
+| current | excursion_mv     | rate_mv_s    |
++=========+==================+==============+
+| -100 pA | 0.15849          | 0            |
++---------+------------------+--------------+
+| -10 pA  | 0.12814          | 0.60364      |
++---------+------------------+--------------+
+| 0       | 0.12502          | 5.4394       |
++---------+------------------+--------------+
+
+The run used ss_3v0_m40 and took about 2.5 minutes of wall time a run. At
+-10 pA WE was still settling towards its level at the end. At zero current WE
+does not settle but cycles by 6 to 8 uV with a period of about 2.5 ms, where Mn
+and xmas hand over on a few pA. Within a 100 us window this moves WE by up to
+about 1.4 uV, or about 3 pA of the zero reading from frame to frame.
 
 The net anodic current that the sink holds is its 0.4 nA less the replica's
-share. Operating points of the same circuit held WE at -0.3 nA at every corner
-at 27 C and 85 C, and at -0.25 nA at -40 C. Beyond that the sink is at its
-limit and WE rises at the excess current over C_dl. While the current is
-anodic, Mn carries only the few pA of the handover, so each frame reads about
-zero.
+share. Operating points of the same circuit held SN at VREF at -0.25 nA at
+every corner at -40, 27 and 85 C, and at -0.3 nA at 27 and 85 C. The anodic
+bench at ss_3v0_m40, 85 C, gave 0.20698 mV and 0.014818 mV/s over 20 frames at
+-0.3 nA. Beyond that the sink is at its limit and WE rises at the excess
+current over C_dl. While the current is anodic, Mn carries only the few pA of
+the handover, so each frame reads about zero.
 
 6. Simulation cost
 ==================
@@ -470,6 +487,10 @@ The table below records the CPU time of one run on this machine.
 | settle count, code 2, two channels          | 2.08 ms        | 547 s        |
 +---------------------------------------------+----------------+--------------+
 | settle count, code 3, two channels          | 3.68 ms        | 886 s        |
++---------------------------------------------+----------------+--------------+
+| anodic, 20 frames, core and bias            | 2.22 ms        | about 40 s   |
++---------------------------------------------+----------------+--------------+
+| anodic, 100 frames, core and bias           | 11.02 ms       | about 150 s  |
 +---------------------------------------------+----------------+--------------+
 
 ``make settle-count`` took 20.6 minutes of wall time with three runs at once.

@@ -206,9 +206,10 @@ benches, on the schematic.
 2.17 Leakage of the anodic sink
   A sink NMOS of 1/0.5 leaked 4.2 pA from SN at ff_3v6_85, 85 C, with its gate
   at VSS, all of it integrated by INT. The sink and its diode are now 0.3/4,
-  which leak about 0.4 pA. With the level-shift PMOS in a well of its own (body
-  on its source) the zero-input operating point converged more often, but its
-  lower threshold let 7 pA into the diode at 1 nA, so its body stays on VDD.
+  which leak about 0.4 pA. A level-shift PMOS of 0.5/0.5 in a well of its own
+  (body on its source) let 7 pA into the diode at 1 nA through its lower
+  threshold. At 0.3/5 in its own well the sink draws 0.39 pA at 1 nA, ff_3v6_85,
+  85 C, against 0.35 pA with the PMOS's body on VDD.
 
 2.18 Zero-input operating point with the anodic sink
   At zero input the loop rests where Mn and the sink both carry a few pA. With
@@ -217,6 +218,15 @@ benches, on the schematic.
   start left SN 122 mV below VREF, so the drift bench read 52957 pA. The drift
   and anodic benches now set gmin to 1e-15, as every bench of a few pA should,
   and the operating point converges at the three corners.
+
+2.19 Slow cycle of the anodic sink at -10 pA
+  With the level-shift PMOS's body on VDD its threshold was above 1 V, so ax
+  had to swing about 1 V between the replica's hold and the sink's handover,
+  on a few pA. At -10 pA, ss_3v0_m40, 85 C, WE then cycled by 13 uV peak to peak
+  with a period of about 2.5 ms, and the rate over ten of 100 frames read
+  4.2 mV/s (anodic bench, schematic). With the PMOS in its own well and its body
+  on ax the swing is about half, and WE settles without a cycle (0.60 mV/s at
+  the end of 100 frames, still settling).
 
 3. Integrator and CDS
 =====================
