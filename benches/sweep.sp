@@ -15,7 +15,10 @@
 .csparam istep_cs={istep}
 
 * 0.3% FS is 3.6 mV at VOUT, so the integration error must stay well below it
-.option reltol=1e-5
+* At -40 C the operating points failed with the default gmin, whose currents
+* compete with the few pA on which the anodic sink hands over, and above zero
+* input without a 1 fS shunt on every node, which adds below 4 fA.
+.option reltol=1e-5 gmin=1e-15 rshunt=1e15
 
 * ==============================================================================
 * Supplies and controls

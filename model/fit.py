@@ -85,9 +85,12 @@ def write_deck(path, corner, header, netlist, names):
 .include {header}
 .include {netlist}
 
-* The loop has no DC solution at exactly zero current, so a 10 fA seed sets
-* the operating point and is gone before the reset is released.
-.option method=gear maxord=2 reltol=1e-5
+* A 10 fA seed starts the operating point on Mn's side of the anodic sink's
+* handover and is gone before the reset is released. At zero current the loop
+* rests on a few pA, against about 1 pA that the default gmin puts across each
+* junction. At -40 C the operating point of the four copies also needs a 1 fS
+* shunt on every node, which adds below 4 fA.
+.option method=gear maxord=2 reltol=1e-5 gmin=1e-15 rshunt=1e15
 
 vvdd    vdd       0  {{vdd}}
 vvref   vref_src  0  {{vref}}
