@@ -396,10 +396,11 @@ replica's current flows into the VREF pin (0.43 nA at 1 nA, 0.33 nA at
 nothing drives the sink, and xmas draws 1.05 pA from SN at ff_3v6_85, 85 C,
 which hold supplies from VREF.
 
-The operating points of the benches put the DC solution at zero input, where
-the loop rests on a few pA. The drift and anodic benches therefore set ngspice's
-gmin to 1e-15, because the default puts about 1 pA across every junction and
-the operating point then failed at ss_3v0_m40.
+At zero input the loop rests on a few pA, and while Mn conducts the sink's
+diode node carries only aA at -40 C. The drift and anodic benches therefore set
+ngspice's gmin to 1e-15, because the default puts about 1 pA across every
+junction, and the sweep bench and the model fit also put a 1 fS shunt on every
+node (doc/failures.rst, 2.18).
 
 5.2 Bench
 ---------
@@ -458,7 +459,16 @@ The run used ss_3v0_m40 and took about 2.5 minutes of wall time a run. At
 -10 pA WE was still settling towards its level at the end. At zero current WE
 does not settle but cycles by 6 to 8 uV with a period of about 2.5 ms, where Mn
 and xmas hand over on a few pA. Within a 100 us window this moves WE by up to
-about 1.4 uV, or about 3 pA of the zero reading from frame to frame.
+about 1.4 uV, or about 3 pA of the zero reading from frame to frame. At
+ff_3v6_85 the same cycle appears at -10 pA, about 8 uV peak to peak with a
+period of about 220 us (40 frames, 0.10283 mV and 0.73802 mV/s).
+
+The loop bench, run at negative currents on the schematic, gives 27.7 to
+66.4 degrees at -100 pA and 34.4 to 83.7 degrees at -200 pA at ss_3v0_m40 over
+the four electrodes, but only 3.1 to 44.5 degrees at -100 pA and -84 to -18
+degrees at -10 pA at ff_3v6_85. The small cycles near zero current are this
+margin's, and the anodic bench on the nominal electrode settles at -100 pA at
+both corners.
 
 The net anodic current that the sink holds is its 0.4 nA less the replica's
 share. Operating points of the same circuit held SN at VREF at -0.25 nA at

@@ -211,13 +211,18 @@ benches, on the schematic.
   threshold. At 0.3/5 in its own well the sink draws 0.39 pA at 1 nA, ff_3v6_85,
   85 C, against 0.35 pA with the PMOS's body on VDD.
 
-2.18 Zero-input operating point with the anodic sink
+2.18 Operating points with the anodic sink
   At zero input the loop rests where Mn and the sink both carry a few pA. With
   ngspice's default gmin of 1 pS across every junction the operating point
   failed at ss_3v0_m40 (gmin and source stepping), and the transient's own
-  start left SN 122 mV below VREF, so the drift bench read 52957 pA. The drift
-  and anodic benches now set gmin to 1e-15, as every bench of a few pA should,
-  and the operating point converges at the three corners.
+  start left SN 122 mV below VREF, so the drift bench read 52957 pA. At -40 C
+  the sweep bench then failed at every point (INL 3.26% FS) and the model fit
+  stopped, because the sink's diode node carries only aA while Mn conducts.
+  gmin of 1e-15 solves the zero-input point, and a 1 fS shunt on every node
+  (rshunt, below 4 fA) the points above zero. The drift and anodic benches set
+  gmin, and the sweep bench and the model fit set both. Benches not rerun with
+  the sink (frame, overrange, noise, supply order, settle count) keep the
+  default.
 
 2.19 Slow cycle of the anodic sink at -10 pA
   With the level-shift PMOS's body on VDD its threshold was above 1 V, so ax
