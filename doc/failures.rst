@@ -200,7 +200,7 @@ benches, on the schematic.
   electrode, because the sink's own nodes add poles at a few pA of current. A
   10 fF cap_cmim from the gate to SN carries the gate's swing straight into SN
   above the loop's crossover, and the rate is now 0 at ss_3v0_m40 and
-  ff_3v6_85. The same capacitor lifts the schematic's margin at 10 pA from 17 to
+  0.0055 mV/s at ff_3v6_85. The same capacitor lifts the schematic's margin at 10 pA from 17 to
   52 degrees.
 
 2.17 Leakage of the anodic sink
