@@ -54,7 +54,7 @@ xcbs  slow   VSS           cap_cmim      w=26u  l=26u          $ 1 pF
 * together only near zero net current, where a few pA circulate through INT.
 xman  ap     nbias  VSS    VSS    sg13_hv_nmos  w=0.3u l=30u  ng=1  $ about 20 nA into the PMOS diode, none in power-down
 xmap  ap     ap     VDD    VDD    sg13_hv_pmos  w=4u   l=1u   ng=1  $ diode
-xmab  ax     ap     VDD    VDD    sg13_hv_pmos  w=0.3u l=5u   ng=1  $ 0.4 nA: the largest anodic current held
+xmab  ax     ap     VDD    VDD    sg13_hv_pmos  w=0.3u l=5u   ng=1  $ 0.4 nA: sets the largest anodic current held
 xmaq  ax     gate   VREF   VSS    sg13_hv_nmos  w=20u  l=1u   ng=2  $ replica of Mn, about 100 times its current
 xmac  ay     VREF   ax     ax     sg13_hv_pmos  w=0.3u l=5u   ng=1  $ level shift, own well: off while xmaq holds ax near VREF
 xmad  ay     ay     VSS    VSS    sg13_hv_nmos  w=0.3u l=4u   ng=1  $ diode
