@@ -13,7 +13,10 @@
 .csparam iscale_cs={iscale}
 
 * tens of pA are a fraction of a mV over the window
-.option reltol=1e-5
+* The figures are leakages of a few pA, and ngspice's default gmin puts about
+* 1 pA across each junction, so the zero-input operating point has no solution
+* near the anodic sink's handover at some corners.
+.option reltol=1e-5 gmin=1e-15
 
 * ==============================================================================
 * Supplies and controls
@@ -51,9 +54,8 @@ xpad0   pad0      0         cparasitic  c=31f
 rs0     pad0      cdl0    20k
 cdl0    cdl0      0       220p
 
-* The loop has no DC solution at exactly zero current (Mn carries only
-* leakage), so a 10 fA seed sets the operating point and is gone before reset
-* release.
+* At zero current Mn and the anodic sink share a few pA. A 10 fA seed starts
+* the operating point on Mn's side and is gone before reset release.
 iin0    cdl0      0       pwl(0 10f 1u 0)
 
 cout0   vout0     0       5p

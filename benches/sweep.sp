@@ -15,7 +15,10 @@
 .csparam istep_cs={istep}
 
 * 0.3% FS is 3.6 mV at VOUT, so the integration error must stay well below it
-.option reltol=1e-5
+* At -40 C the operating points failed with the default gmin, whose currents
+* compete with the few pA on which the anodic sink hands over, and above zero
+* input without a 1 fS shunt on every node, which adds below 4 fA.
+.option reltol=1e-5 gmin=1e-15 rshunt=1e15
 
 * ==============================================================================
 * Supplies and controls
@@ -49,9 +52,8 @@ xprot   vdd 0 vref we wec                                                  wepro
 rs      we        cdl     20k
 cdl     cdl       0       220p
 
-* The loop has no DC solution at exactly zero current (Mn carries only
-* leakage), so a 10 fA seed sets the operating point and is gone before reset
-* release.
+* At zero current Mn and the anodic sink share a few pA. A 10 fA seed starts
+* the operating point on Mn's side and is gone before reset release.
 iin     cdl       0       pwl(0 {iin+10f} 1u {iin})
 
 cout    vout      0       5p

@@ -5,15 +5,17 @@ horpot abuse benches
 1. Scope
 ========
 
-Three benches drive the whole channel outside its normal use. The supply-order
+Four benches drive the channel outside its normal use. The supply-order
 bench (``benches/supply_order.sp``) holds each supply alone for 1 ms. The
 overrange bench (``benches/overrange.sp``) puts a 200 nA frame and a shorted
 electrode between 50 nA frames. The settle-count run (``benches/settle_count.sp``
 through ``make settle-count``) compares the first frame after each settle count
-with the tenth.
+with the tenth. The anodic bench (``benches/anodic.sp``) runs continuous frames
+with a net current into the electrode.
 
 Every figure below is from the schematic with the kit's devices, except those
-of section 3.4, which come from the extracted core. The supply-order and overrange figures come from
+of section 3.4, which come from the extracted core. Sections 2 to 4 predate the
+anodic sink of section 5. The supply-order and overrange figures come from
 ``signoff sim`` on a copy of the configuration that lists both benches, and the
 settle-count figures from ``make settle-count``. All runs used the same state of
 ``cells/``, which held uncommitted changes to ``cds``, ``integ``, ``ota`` and
@@ -345,7 +347,138 @@ The run covers neither the extreme corners nor mismatch samples, so the OTA's
 random offset, for which the settling sink is there, plays no part in these
 figures.
 
-5. Simulation cost
+5. Net anodic current
+=====================
+
+5.1 Sink
+--------
+
+Mn can only source current into SN. A net current into the electrode, from a
+zero-oxygen calibration point or from leakage into the WE pin when hot, would
+turn Mn off and leave WE rising at I/C_dl (about 450 mV/s at -100 pA on the
+nominal electrode). A sink in the potentiostat, controlled by the loop itself,
+takes that current from SN to VSS.
+
+The replica xmaq shares Mn's gate, has its source at VREF and carries about
+100 times Mn's current. While Mn carries more than about 4 pA the replica takes
+the whole of the 0.4 nA from xmab and holds ax near VREF, so the level shift
+xmac, the diode xmad and the sink xmas are off. When the OTA turns Mn off, ax
+rises until xmac passes the rest of the 0.4 nA into xmad, and xmas takes the
+same current from SN. The OTA then sets the sink's current as it sets Mn's. A
+10 fF capacitor from the gate to SN keeps the loop stable while the sink's own
+nodes run at a few pA. The devices are listed in the table below.
+
++--------+-----------+-------------------------------------------------------+
+| device | W/L, um   | role                                                  |
++========+===========+=======================================================+
+| xman   | 0.3/30    | about 20 nA from nbias into xmap, none in power-down  |
++--------+-----------+-------------------------------------------------------+
+| xmap   | 4/1       | PMOS diode                                            |
++--------+-----------+-------------------------------------------------------+
+| xmab   | 0.3/5     | 0.4 nA into ax, the largest anodic current held       |
++--------+-----------+-------------------------------------------------------+
+| xmaq   | 20/1, 2 f | replica of Mn, source at VREF                         |
++--------+-----------+-------------------------------------------------------+
+| xmac   | 0.3/5     | PMOS level shift, gate at VREF, own well on ax        |
++--------+-----------+-------------------------------------------------------+
+| xmad   | 0.3/4     | NMOS diode                                            |
++--------+-----------+-------------------------------------------------------+
+| xmas   | 0.3/4     | sink from SN to VSS, long against drain leakage       |
++--------+-----------+-------------------------------------------------------+
+| xcff   | 2.6 x 2.6 | cap_cmim from the gate to SN, 10 fF                   |
++--------+-----------+-------------------------------------------------------+
+
+Near zero net current Mn and xmas both conduct, and about 4 pA circulate from
+INT through Mn and xmas. The window integrates this like a leakage. At higher
+input currents xmas only leaks, about 0.4 pA from SN at ff_3v6_85, 85 C. The
+replica's current flows into the VREF pin (0.43 nA at 1 nA, 0.33 nA at
+-100 pA, ff_3v6_85, 85 C). In power-down nbias and the gate are at VSS, so
+nothing drives the sink, and xmas draws 1.05 pA from SN at ff_3v6_85, 85 C,
+which hold supplies from VREF.
+
+At zero input the loop rests on a few pA, and while Mn conducts the sink's
+diode node carries only aA at -40 C. The drift and anodic benches therefore set
+ngspice's gmin to 1e-15, because the default puts about 1 pA across every
+junction, and the sweep bench and the model fit also put a 1 fS shunt on every
+node (doc/failures.rst, 2.18).
+
+5.2 Bench
+---------
+
+The core and the bias are driven from sources through 1 kOhm with 5 ns edges.
+Frames start at 20 us and repeat every 110 us: reset released at the frame's
+start, clamp open 0.5 us later, sample taken at 100.5 us, reset from 101 us,
+clamp and sample closed at 108.5 us. Hold and bleed stay low. The nominal
+electrode (20 kOhm, 220 pF) carries 1 nA for the operating point and steps to
+the bench's current at 10 us, at 85 C. The bench prints two figures:
+
+* ``excursion_mv``, the largest distance of WE from its level just before the
+  step, over all frames.
+* ``rate_mv_s``, the change of WE over the last ten frames, taken 1 us before
+  each frame's end, divided by their time.
+
+The rows anodic_excursion (1 mV) and anodic_rate (10 mV/s) judge 20 frames at
+-100 pA at ss_3v0_m40, where WE ran away fastest without the sink, and at
+ff_3v6_85, where the junctions leak most.
+
+5.3 Figures
+-----------
+
+The table below gives the row figures from ``signoff sim`` of the anodic bench
+on the schematic, without and with the sink.
+
++------------------+------------------+----------------+------------------+----------------+
+| corner           | excursion, mV,   | rate, mV/s,    | excursion, mV,   | rate, mV/s,    |
+|                  | without the sink | without        | with the sink    | with           |
++==================+==================+================+==================+================+
+| ss_3v0_m40, 85 C | 1.1038           | 452.72         | 0.15849          | 0              |
++------------------+------------------+----------------+------------------+----------------+
+| ff_3v6_85, 85 C  | 1.0593           | 442.57         | 0.12519          | 0.0055455      |
++------------------+------------------+----------------+------------------+----------------+
+
+Most of the excursion is the 0.1 mV that 1 nA dropped across R_iso before the
+step. WE settles within five frames at -100 pA and then repeats to within
+0.1 uV from frame to frame.
+
+``make anodic`` runs the bench over 100 frames at -100 pA, -10 pA and zero, one
+thread a run, and prints the bench's line of each (``SCHEMATIC=1`` for the
+schematic of the core, ``ANODIC_CORNER`` for the corner, ss_3v0_m40 by default).
+The table below gives what it printed on the schematic.
+
++---------+------------------+--------------+
+| current | excursion_mv     | rate_mv_s    |
++=========+==================+==============+
+| -100 pA | 0.15849          | 0            |
++---------+------------------+--------------+
+| -10 pA  | 0.12814          | 0.60364      |
++---------+------------------+--------------+
+| 0       | 0.12502          | 5.4394       |
++---------+------------------+--------------+
+
+The run used ss_3v0_m40 and took about 2.5 minutes of wall time a run. At
+-10 pA WE was still settling towards its level at the end. At zero current WE
+does not settle but cycles by 6 to 8 uV with a period of about 2.5 ms, where Mn
+and xmas hand over on a few pA. Within a 100 us window this moves WE by up to
+about 1.4 uV, or about 3 pA of the zero reading from frame to frame. At
+ff_3v6_85 the same cycle appears at -10 pA, about 8 uV peak to peak with a
+period of about 220 us (40 frames, 0.10283 mV and 0.73802 mV/s).
+
+The loop bench, run at negative currents on the schematic, gives 27.7 to
+66.4 degrees at -100 pA and 34.4 to 83.7 degrees at -200 pA at ss_3v0_m40 over
+the four electrodes, but only 3.1 to 44.5 degrees at -100 pA and -84 to -18
+degrees at -10 pA at ff_3v6_85. The small cycles near zero current are this
+margin's, and the anodic bench on the nominal electrode settles at -100 pA at
+both corners.
+
+The net anodic current that the sink holds is its 0.4 nA less the replica's
+share. Operating points of the same circuit held SN at VREF at -0.25 nA at
+every corner at -40, 27 and 85 C, and at -0.3 nA at 27 and 85 C. The anodic
+bench at ss_3v0_m40, 85 C, gave 0.20698 mV and 0.014818 mV/s over 20 frames at
+-0.3 nA. Beyond that the sink is at its limit and WE rises at the excess
+current over C_dl. While the current is anodic, Mn carries only the few pA of
+the handover, so each frame reads about zero.
+
+6. Simulation cost
 ==================
 
 The table below records the CPU time of one run on this machine.
@@ -364,6 +497,10 @@ The table below records the CPU time of one run on this machine.
 | settle count, code 2, two channels          | 2.08 ms        | 547 s        |
 +---------------------------------------------+----------------+--------------+
 | settle count, code 3, two channels          | 3.68 ms        | 886 s        |
++---------------------------------------------+----------------+--------------+
+| anodic, 20 frames, core and bias            | 2.22 ms        | about 40 s   |
++---------------------------------------------+----------------+--------------+
+| anodic, 100 frames, core and bias           | 11.02 ms       | about 150 s  |
 +---------------------------------------------+----------------+--------------+
 
 ``make settle-count`` took 20.6 minutes of wall time with three runs at once.

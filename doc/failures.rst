@@ -220,6 +220,48 @@ benches, on the schematic.
   the schematic, which LVS found. The capacitor now stands beside the sink's,
   with its bottom plate on SN.
 
+2.18 Anodic sink without a capacitor from gate to SN
+  The first anodic sink (replica, level shift and 1:1 mirror on SN, no other
+  change) held WE at -100 pA but did not settle. At ff_3v6_85, 85 C, the gate
+  swung between 0.64 and 1.0 V with a period of about 220 us, WE moved by about
+  40 uV, and the rate over the last ten frames read 40 mV/s (anodic bench,
+  schematic). The loop bench gave 9 degrees at -100 pA on the smallest
+  electrode, because the sink's own nodes add poles at a few pA of current. A
+  10 fF cap_cmim from the gate to SN, which carries the gate's swing straight
+  into SN above the loop's crossover, brought the rate to 0 at ss_3v0_m40 and
+  0.0055 mV/s at ff_3v6_85 on the schematic. The 0.1 pF capacitor of 2.17
+  stands in its place in the drawn core.
+
+2.19 Leakage of the anodic sink
+  A sink NMOS of 1/0.5 leaked 4.2 pA from SN at ff_3v6_85, 85 C, with its gate
+  at VSS, all of it integrated by INT. The sink and its diode are now 0.3/4,
+  which leak about 0.4 pA. A level-shift PMOS of 0.5/0.5 in a well of its own
+  (body on its source) let 7 pA into the diode at 1 nA through its lower
+  threshold. At 0.3/5 in its own well the sink draws 0.39 pA at 1 nA, ff_3v6_85,
+  85 C, against 0.35 pA with the PMOS's body on VDD.
+
+2.20 Operating points with the anodic sink
+  At zero input the loop rests where Mn and the sink both carry a few pA. With
+  ngspice's default gmin of 1 pS across every junction the operating point
+  failed at ss_3v0_m40 (gmin and source stepping), and the transient's own
+  start left SN 122 mV below VREF, so the drift bench read 52957 pA. At -40 C
+  the sweep bench then failed at every point (INL 3.26% FS) and the model fit
+  stopped, because the sink's diode node carries only aA while Mn conducts.
+  gmin of 1e-15 solves the zero-input point, and a 1 fS shunt on every node
+  (rshunt, below 4 fA) the points above zero. The drift and anodic benches set
+  gmin, and the sweep bench and the model fit set both. Benches not rerun with
+  the sink (frame, overrange, noise, supply order, settle count) keep the
+  default.
+
+2.21 Slow cycle of the anodic sink at -10 pA
+  With the level-shift PMOS's body on VDD its threshold was above 1 V, so ax
+  had to swing about 1 V between the replica's hold and the sink's handover,
+  on a few pA. At -10 pA, ss_3v0_m40, 85 C, WE then cycled by 13 uV peak to peak
+  with a period of about 2.5 ms, and the rate over ten of 100 frames read
+  4.2 mV/s (anodic bench, schematic). With the PMOS in its own well and its body
+  on ax the swing is about half, and WE settles without a cycle (0.60 mV/s at
+  the end of 100 frames, still settling).
+
 3. Integrator and CDS
 =====================
 
