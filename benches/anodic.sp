@@ -45,7 +45,8 @@ rsmpb   smpb_src  smpb    1k
 * Channel
 * ==============================================================================
 xbias   vdd 0 en nbias pbias vclamp                                             bias
-xcore   vdd 0 en hold bleed rstb smp smpb clamp nbias pbias vclamp vref we vout  core
+xcore   vdd 0 en hold bleed rstb smp smpb clamp nbias pbias vclamp vref wec vout  core
+xprot   vdd 0 vref we wec                                                   weprot
 
 rs      we        cdl     20k
 cdl     cdl       0       220p
