@@ -9,6 +9,11 @@
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .option method=gear maxord=2 reltol=1e-4 itl1=1000
 
+* The default gmin of 1e-12 S across every junction left some mismatch
+* samples without an operating point, and ngspice's transient fallback then
+* started the 1 nF electrode 120 mV from its power-down level.
+.option gmin=1e-15
+
 * ==============================================================================
 * Supplies and bench pins
 * ==============================================================================
