@@ -364,9 +364,10 @@ The replica xmaq shares Mn's gate, has its source at VREF and carries about
 the whole of the 0.4 nA from xmab and holds ax near VREF, so the level shift
 xmac, the diode xmad and the sink xmas are off. When the OTA turns Mn off, ax
 rises until xmac passes the rest of the 0.4 nA into xmad, and xmas takes the
-same current from SN. The OTA then sets the sink's current as it sets Mn's. A
-10 fF capacitor from the gate to SN keeps the loop stable while the sink's own
-nodes run at a few pA. The devices are listed in the table below.
+same current from SN. The OTA then sets the sink's current as it sets Mn's.
+The 0.1 pF capacitor C_f from the gate to SN, drawn for the loop's margin,
+keeps the loop stable while the sink's own nodes run at a few pA. The devices
+are listed in the table below.
 
 +--------+-----------+-------------------------------------------------------+
 | device | W/L, um   | role                                                  |
@@ -384,9 +385,6 @@ nodes run at a few pA. The devices are listed in the table below.
 | xmad   | 0.3/4     | NMOS diode                                            |
 +--------+-----------+-------------------------------------------------------+
 | xmas   | 0.3/4     | sink from SN to VSS, long against drain leakage       |
-+--------+-----------+-------------------------------------------------------+
-| xcff   | 2.6 x 2.6 | cap_cmim from the gate to SN, 10 fF                   |
-+--------+-----------+-------------------------------------------------------+
 
 Near zero net current Mn and xmas both conduct, and about 4 pA circulate from
 INT through Mn and xmas. The window integrates this like a leakage. At higher
@@ -424,59 +422,54 @@ ff_3v6_85, where the junctions leak most.
 5.3 Figures
 -----------
 
-The table below gives the row figures from ``signoff sim`` of the anodic bench
-on the schematic, without and with the sink.
+The table below gives the row figures of the anodic bench, on the schematic
+without the sink (``signoff sim --schematic``, before the sink was added) and
+on the extracted core with the sink, the protection of WE and C_f
+(``signoff sim``).
 
 +------------------+------------------+----------------+------------------+----------------+
 | corner           | excursion, mV,   | rate, mV/s,    | excursion, mV,   | rate, mV/s,    |
+|                  | schematic        | schematic      | extracted core   | extracted core |
 |                  | without the sink | without        | with the sink    | with           |
 +==================+==================+================+==================+================+
-| ss_3v0_m40, 85 C | 1.1038           | 452.72         | 0.15849          | 0              |
+| ss_3v0_m40, 85 C | 1.1038           | 452.72         | 0.254295         | 0.22364        |
 +------------------+------------------+----------------+------------------+----------------+
-| ff_3v6_85, 85 C  | 1.0593           | 442.57         | 0.12519          | 0.0055455      |
+| ff_3v6_85, 85 C  | 1.0593           | 442.57         | 0.2896361        | 0.016636       |
 +------------------+------------------+----------------+------------------+----------------+
 
-Most of the excursion is the 0.1 mV that 1 nA dropped across R_iso before the
-step. WE settles within five frames at -100 pA and then repeats to within
-0.1 uV from frame to frame.
+Most of the excursion is the drop of 1 nA across R_iso that the bench starts
+from, and WE then holds its level from frame to frame.
 
 ``make anodic`` runs the bench over 100 frames at -100 pA, -10 pA and zero, one
 thread a run, and prints the bench's line of each (``SCHEMATIC=1`` for the
 schematic of the core, ``ANODIC_CORNER`` for the corner, ss_3v0_m40 by default).
-The table below gives what it printed on the schematic.
+The table below gives what it printed on the extracted core at ss_3v0_m40,
+85 C.
 
 +---------+------------------+--------------+
 | current | excursion_mv     | rate_mv_s    |
 +=========+==================+==============+
-| -100 pA | 0.15849          | 0            |
+| -100 pA | 0.25429          | 0.58055      |
 +---------+------------------+--------------+
-| -10 pA  | 0.12814          | 0.60364      |
+| -10 pA  | 0.23831          | 1.1144       |
 +---------+------------------+--------------+
-| 0       | 0.12502          | 5.4394       |
+| 0       | 0.23693          | 0.025        |
 +---------+------------------+--------------+
 
-The run used ss_3v0_m40 and took about 2.5 minutes of wall time a run. At
--10 pA WE was still settling towards its level at the end. At zero current WE
-does not settle but cycles by 6 to 8 uV with a period of about 2.5 ms, where Mn
-and xmas hand over on a few pA. Within a 100 us window this moves WE by up to
-about 1.4 uV, or about 3 pA of the zero reading from frame to frame. At
-ff_3v6_85 the same cycle appears at -10 pA, about 8 uV peak to peak with a
-period of about 220 us (40 frames, 0.10283 mV and 0.73802 mV/s).
-
-The loop bench, run at negative currents on the schematic, gives 27.7 to
-66.4 degrees at -100 pA and 34.4 to 83.7 degrees at -200 pA at ss_3v0_m40 over
-the four electrodes, but only 3.1 to 44.5 degrees at -100 pA and -84 to -18
-degrees at -10 pA at ff_3v6_85. The small cycles near zero current are this
-margin's, and the anodic bench on the nominal electrode settles at -100 pA at
-both corners.
+Near zero net current Mn and xmas hand over on a few pA, where the loop's gain
+falls below one at every frequency (loop bench at -10 pA on the extracted core,
+ss_3v0_m40 and ff_3v6_85), so WE moves there by the few uV that the OTA takes to
+cross the handover. At -100 pA the extracted core gives 79.0 to 100.5 degrees
+over the four electrodes at both corners. On the schematic with the earlier
+10 fF capacitor in place of C_f, the same bench gave 3.1 to 44.5 degrees at
+-100 pA at ff_3v6_85, and WE cycled by 6 to 8 uV.
 
 The net anodic current that the sink holds is its 0.4 nA less the replica's
-share. Operating points of the same circuit held SN at VREF at -0.25 nA at
-every corner at -40, 27 and 85 C, and at -0.3 nA at 27 and 85 C. The anodic
-bench at ss_3v0_m40, 85 C, gave 0.20698 mV and 0.014818 mV/s over 20 frames at
--0.3 nA. Beyond that the sink is at its limit and WE rises at the excess
-current over C_dl. While the current is anodic, Mn carries only the few pA of
-the handover, so each frame reads about zero.
+share. Operating points of the schematic held SN at VREF at -0.25 nA at every
+corner at -40, 27 and 85 C, and at -0.3 nA at 27 and 85 C. Beyond that the sink
+is at its limit and WE rises at the excess current over C_dl. While the
+current is anodic, Mn carries only the few pA of the handover, so each frame
+reads about zero.
 
 6. Simulation cost
 ==================

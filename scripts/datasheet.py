@@ -46,6 +46,7 @@ SOURCE = {
 
 # design values for the electrode tables
 R_ISO_KOHM = {"bcs": 90.0, "typ": 100.0, "wcs": 110.0}
+R_SERIES_KOHM = 1.0
 ELECTRODES = [(10.0, 100.0), (20.0, 220.0), (100.0, 400.0), (10.0, 1000.0), (100.0, 1000.0)]
 CLOCK_US = 1.0
 
@@ -229,7 +230,7 @@ def electrode_rows():
 def we_error_rows():
     out = []
     for current in (1.0, 10.0, 50.0):
-        drops = [current * 1e-9 * R_ISO_KOHM[key] * 1e3 * 1e3 for key in ("bcs", "typ", "wcs")]
+        drops = [current * 1e-9 * (R_ISO_KOHM[key] + R_SERIES_KOHM) * 1e3 * 1e3 for key in ("bcs", "typ", "wcs")]
         out.append([f"{current:g}", f"{drops[1]:.2f}", f"{drops[0]:.2f} to {drops[2]:.2f}"])
     return out
 
@@ -332,7 +333,17 @@ def write(build, out_path):
         "gives the power-down code at once, and after RST_N is released hold stays on",
         "for one settle count before the first wake.",
         "",
+        "EN passes a latch open while CLK is high and a flop before it reaches the",
+        "state machine, so its latency depends on the phase of CLK at its edge. The",
+        "table below counts rising edges of CLK after the edge of EN or of RST_N, as",
+        "the sequencer's testbench checks them.",
+        "",
     ]
+    lines += table(["event", "CLK high at the edge", "CLK low at the edge"], [
+        ["EN rises", "en_a at the 2nd", "en_a at the 3rd"],
+        ["EN falls (power-down entry)", "hold at the 2nd, en_a at the 3rd", "hold at the 3rd, en_a at the 4th"],
+        ["RST_N released, EN high", "en_a at the 3rd", "en_a at the 4th"],
+    ]) + [""]
 
     # 5. Electrode
     lines += heading("5. Electrode range and SETTLE", "=")
@@ -356,16 +367,78 @@ def write(build, out_path):
         "",
     ]
 
-    # 6. WE error
-    lines += heading("6. WE potential error", "=")
+    # 6. Working electrode
+    lines += heading("6. Working electrode", "=")
+    lines += heading("6.1 Potential error", "-")
     lines += [
-        "WE sits below VREF by the drop of the input current across R_iso, plus the",
-        "OTA's offset (row we_offset). The drop is listed below from R_iso's design",
-        "value. An electrode whose potential must be held closer than this drop needs",
-        "VREF raised by I_in x R_iso.",
+        "WE sits below VREF by the drop of the input current across R_iso and the",
+        "protection's 1 kOhm, plus the OTA's offset (row we_offset). The drop is listed",
+        "below from R_iso's design value. An electrode whose potential must be held",
+        "closer than this drop needs VREF raised by I_in x R_iso.",
         "",
     ]
     lines += table(["I_in (nA)", "drop typ (mV)", "drop range (mV)"], we_error_rows()) + [""]
+
+    protection = [run_figures(spec, "weprot", folder.name)
+                  for folder in sorted((spec / "weprot").iterdir()) if folder.is_dir()]
+    if not protection:
+        raise DatasheetError("the weprot bench has no run")
+    leak = [run["leak_pa"] for run in protection]
+    cap = [run["c_pad_ff"] for run in protection]
+    lines += heading("6.2 Protection and bond pad", "-")
+    lines += [
+        "WE carries its own ESD protection: diode pairs from the pad to a shield that",
+        "100 kOhm of rppd holds at VREF, diodes from the shield to both rails, and",
+        "1 kOhm in series to the core. Its diodes see only the drop across R_iso, so",
+        f"it leaks {min(leak):.3g} to {max(leak):.3g} pA into WE at 85 C over the corners and both",
+        f"VREF ends, and it puts {min(cap):.0f} to {max(cap):.0f} fF on the electrode's node (weprot",
+        "bench, schematic). It has no bias or control input, so the same holds in",
+        "power-down and with VDD_DIG absent.",
+        "",
+        "The kit's analog pad cell (sg13g2_IOPadAnalog) does not meet this. Run through",
+        "the same bench it gave -491 to +2635 pA at 85 C (protection document, 4.2),",
+        "so it must not stand on WE. The bond pad of WE and its wiring to the",
+        "macro's pin are the integrator's, and any leakage there adds to the input",
+        "current: at most 90 pA at 85 C keeps the drift row's 100 pA with the core's",
+        "own few pA, and 5 pA leaves room for a range of 5 nA full scale. The loop",
+        "benches carry 31 fF for an 80 um pad of TopMetal2, from the kit's typical",
+        "capacitance table.",
+        "",
+    ]
+
+    lines += heading("6.3 Net anodic current", "-")
+    if "anodic" in benches:
+        anodic = [run_figures(spec, "anodic", folder.name)
+                  for folder in sorted((spec / "anodic").iterdir()) if folder.is_dir()]
+        if not anodic:
+            raise DatasheetError("the anodic bench has no run")
+        excursion = max(run["excursion_mv"] for run in anodic)
+        rate = max(run["rate_mv_s"] for run in anodic)
+        lines += [
+            "Mn can only source current into WE. A sink that the loop turns on when Mn",
+            "is starved takes a net current into the electrode (anodic, as at a",
+            "zero-oxygen calibration point) from SN to VSS. With 100 pA into the",
+            f"electrode at 85 C, WE stays within {excursion:.3g} mV of its level and moves",
+            f"{rate:.3g} mV/s over the last ten of 20 frames (anodic bench, extracted core).",
+            "The sink holds up to about 0.25 nA at every corner. While the net current",
+            "is anodic the channel reads about zero. Beyond the sink's limit WE rises at",
+            "the excess current over C_dl, 0.45 V/s for 100 pA on 220 pF, until the",
+            "current falls back within the limit.",
+            "",
+        ]
+    else:
+        lines += ["The anodic bench is not built yet.", ""]
+
+    lines += heading("6.4 VREF in power-down", "-")
+    lines += [
+        "In power-down hold ties SN to VREF, so the VREF source supplies the",
+        "electrode's whole current through hold, R_iso and the protection's 1 kOhm.",
+        "Into a shorted WE that is VREF over about 101 kOhm, 2.7 to 6.6 uA over the",
+        "VREF range and the resistor corners. VREF also supplies the protection's",
+        "rail diodes through its 100 kOhm, about 0.5 nA at 85 C, and the anodic",
+        "sink's replica, below 0.5 nA while the channel is active.",
+        "",
+    ]
 
     # 7. Noise
     noise = run_figures(spec, "noise", TYPICAL)
@@ -440,7 +513,7 @@ def write(build, out_path):
         f"The drawn core (potentiostat, integrator and CDS) covers {area:.0f} um2 and carries",
         f"{wiring:.0f} fF of extracted wiring capacitance. Its DRC, LVS and extraction are judged",
         "by the core's own sign-off configuration. The bias reference, the level",
-        "shifters and the guard are schematics.",
+        "shifters, the guard and the protection of WE are schematics.",
         "",
         ".. image:: core_layout.png",
         "",
