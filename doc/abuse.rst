@@ -385,6 +385,7 @@ are listed in the table below.
 | xmad   | 0.3/4     | NMOS diode                                            |
 +--------+-----------+-------------------------------------------------------+
 | xmas   | 0.3/4     | sink from SN to VSS, long against drain leakage       |
++--------+-----------+-------------------------------------------------------+
 
 Near zero net current Mn and xmas both conduct, and about 4 pA circulate from
 INT through Mn and xmas. The window integrates this like a leakage. At higher

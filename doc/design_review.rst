@@ -129,9 +129,8 @@ each.
 |     | input, so the loop margin falls below  |          | current returned into INT, a larger    | pA and 100 pA over the electrode box,    |
 |     | 45 degrees under about 0.2 nA on the   |          | R_iso, and the standing current with a | listed in ``signoff/pending``: 44.3      |
 |     | smallest electrode (16 degrees at 10   |          | release kick on INT; see the design    | degrees at 10 pA at ss_3v0_m40 on the    |
-|     | pA).                                   |          | failures, 2.13). Not fixed.            | extracted core, met at the other         |
-|     |                                        |          |                                        | corners. The loop is stated stable from  |
-|     |                                        |          |                                        | 0.1 nA on the extracted core.            |
+|     | pA).                                   |          | failures, 2.13). Fixed later by C_f,   | extracted core, met at the other         |
+|     |                                        |          | see M3.                                | corners. Met since C_f (M3).             |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | L2  | The drift row takes the leakage slope  | medium   | Leakage slope kept as the drift        | Project row ``window_zero`` on the       |
 |     | alone, while the whole window at zero  |          | figure. Half-size dummy switches on A  | ``drift`` bench at 85 C, every corner.   |
@@ -148,4 +147,132 @@ each.
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | L5  | Figures in the README and the pending  | low      | Each figure is copied from the run     | README, ``signoff/pending`` and doc/     |
 |     | list differed from the benches.        |          | that the document names.               | name the run of every figure.            |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+
+1.4 Review of the drawn core
+----------------------------
+
+The drawn and extracted core, the benches, the sequencer and the documents were
+read against the specification, and short probes were run, among them an
+integration run with the kit's analog pad cell on WE. Every locked row held.
+The table below lists the findings with the fix and the row or run that
+covers each. Minor findings are marked m.
+
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| id  | failing case                           | severity | fix                                    | test or run                              |
++=====+========================================+==========+========================================+==========================================+
+| M1  | Mn can only source current into WE, so | high     | A sink controlled by the loop itself:  | Rows anodic_excursion (1 mV) and         |
+|     | a net anodic current turns it off and  |          | a replica of Mn with its source at     | anodic_rate (10 mV/s), 20 frames at -100 |
+|     | WE drifts at I/C_dl (ff_3v6_85,        |          | VREF takes 0.4 nA from a PMOS source   | pA, 85 C, ss_3v0_m40 and ff_3v6_85,      |
+|     | nominal electrode, -10 pA: +3.3 mV     |          | while Mn conducts; when the OTA turns  | extracted core. make anodic: 100 frames  |
+|     | after 100 ms).                         |          | Mn off, the excess flows through a     | at -100 pA, -10 pA and zero, recorded in |
+|     |                                        |          | level shift and a diode, and a 1:1     | the abuse document, 5.3.                 |
+|     |                                        |          | NMOS takes the electrode's current     |                                          |
+|     |                                        |          | from SN to VSS (abuse document, 5;     |                                          |
+|     |                                        |          | design failures, 2.18 to 2.21). It     |                                          |
+|     |                                        |          | holds up to about 0.25 nA of net       |                                          |
+|     |                                        |          | anodic current.                        |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| M2  | The OTA's offset sigma read 0.43 mV on | high     | The extraction splits each             | Rows ota_offset_sigma (sigma of SN less  |
+|     | the extracted core over the 30 seeds,  |          | three-finger pair unit into three      | VREF at most 0.4 mV) and                 |
+|     | against 0.4 mV, while the documents    |          | devices of the same total area, so the | we_offset_corners (3 sigma within 12     |
+|     | gave 0.305 mV.                         |          | expected sigma is unchanged (200       | mV), 30 samples at ss_3v0_m40 and        |
+|     |                                        |          | samples: 0.376 mV on the schematic,    | ff_3v6_85, both VREF ends. make          |
+|     |                                        |          | 0.364 mV extracted) and the 30 seeds   | wake-mismatch on the extracted core:     |
+|     |                                        |          | fall differently. Pair units widened   | WMSS at ss_3v0_m40, WMFF at ff_3v6_85.   |
+|     |                                        |          | to 45 um and loads to 9/24 (design     |                                          |
+|     |                                        |          | failures, 2.16); documents corrected.  |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| M3  | The 10 pA margin rested on 6.5 fF of   | medium   | A drawn 0.1 pF cap_cmim from the gate  | Row loop_margin (55 degrees at 1 nA and  |
+|     | extracted wiring from Mn's gate to SN  |          | to SN carries the loop above gm/(2 pi  | 50 nA) and loop_low_current (45 degrees  |
+|     | (17 degrees on the schematic), and the |          | C_f), so the crossover no longer       | at 10 pA and 100 pA) on the extracted    |
+|     | 50 nA margin stood 2.6 degrees above   |          | follows Mn's current (design failures, | core with the protection and the pad.    |
+|     | 45.                                    |          | 2.17).                                 | Schematic, loop bench at ss_3v0_m40 and  |
+|     |                                        |          |                                        | ff_3v6_85 (signoff sim --schematic):     |
+|     |                                        |          |                                        | 65.4 degrees at 50 nA and 97.8 at 100 pA |
+|     |                                        |          |                                        | (ss_3v0_m40), 64.5 and 95.9 (ff_3v6_85). |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| M4  | The headline power-down figure (2.43   | medium   | The README and the datasheet give the  | README results table and datasheet,      |
+|     | nA) left out the sequencer.            |          | goal power_down_total, both supplies   | section 3, from the CI run.              |
+|     |                                        |          | with the standard-cell sequencer, as   |                                          |
+|     |                                        |          | the specification's figure, and name   |                                          |
+|     |                                        |          | the row power_down the channel's       |                                          |
+|     |                                        |          | share.                                 |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| M5  | The two rule rows stood open as        | medium   | The rows latch_up_tie and              | Rows latch_up_tie and wide_line_spacing  |
+|     | 'tool:' although a command bench with  |          | wide_line_spacing moved to             | in CI.                                   |
+|     | no_corners and no cell runs in a       |          | signoff/horpot.toml, one run for each  |                                          |
+|     | configuration of kind models.          |          | drawn layout (at = {layout = [...]});  |                                          |
+|     |                                        |          | the two 'tool:' items dropped.         |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| M6  | The clock gate's enable took EN        | low      | The EN synchroniser's first stage is a | Row seq_bench (the testbench checks both |
+|     | without synchronisation, and the       |          | latch open while CLK is high, which    | phases of EN), seq_reset, seq_power_down |
+|     | release of RST_N opened the gate       |          | also carries the first count's request | (57.3 nA in a signoff sim run at         |
+|     | directly.                              |          | after reset; the gate's enable no      | tt_3v3_27), the flow rows (design        |
+|     |                                        |          | longer holds RST_N. The EN-to-wake     | failures, 6.3 and 6.4).                  |
+|     |                                        |          | latency is two edges for EN changed    |                                          |
+|     |                                        |          | while CLK is high and three while it   |                                          |
+|     |                                        |          | is low (sequencer document, 3.1).      |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| M7  | The kit's analog pad cell on WE leaks  | high     | A protection of WE of its own          | Rows weprot_leak and weprot_leak_zero (5 |
+|     | 0.3 to 2.6 nA at 85 C, more than the   |          | (cells/weprot.spice): diode pairs from | pA at 85 C, three corners, both VREF     |
+|     | drift budget.                          |          | the pad to a shield that 100 kOhm of   | ends). The kit's pad cell through the    |
+|     |                                        |          | rppd holds at VREF, rail diodes on the | same bench, recorded in the protection   |
+|     |                                        |          | shield, 1 kOhm in series to the core   | document. The protection stands in front |
+|     |                                        |          | (design failures, 7.1; protection      | of the core in every bench of the        |
+|     |                                        |          | document).                             | channel.                                 |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| M8  | A protection leakage of 20 pA would    | medium   | The protection's target is 5 pA at 85  | Rows weprot_leak and weprot_leak_zero;   |
+|     | use up the 10 pA drift of the planned  |          | C; its diodes see only the drop across | row drift with the protection in front   |
+|     | 5 nA range.                            |          | R_iso.                                 | of WE.                                   |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| m   | Noise terms were labelled extracted    | low      | The datasheet's noise table names each | Datasheet, section 7.                    |
+|     | core although the electrode and OTA    |          | term's source.                         |                                          |
+|     | terms come from the potentiostat's     |          |                                        |                                          |
+|     | schematic.                             |          |                                        |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| m   | Wake figures in the documents differed | low      | Copied from the CI run.                | README and this table.                   |
+|     | from the run.                          |          |                                        |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| m   | The extraction leaves the rppd bodies  | low      | The kit's rppd model carries the       | benches/blocks/rppd_body.sp at tt_3v3_27 |
+|     | of R_iso and R_z on floating nets.     |          | body's capacitance to its bulk         | and ff_3v6_85 (scripts/ngrun).           |
+|     |                                        |          | terminal, 5.63 fF for one R_iso        |                                          |
+|     |                                        |          | segment, so the extracted netlist      |                                          |
+|     |                                        |          | keeps it and no capacitor is added. No |                                          |
+|     |                                        |          | 'tool:' item.                          |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| m   | The frame bench's operating point came | low      | The datasheet reads the method from    | Datasheet, section 3.                    |
+|     | from an ngspice fallback, unstated.    |          | each corner's log.                     |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| m   | The datasheet did not state VREF's     | low      | Stated: the electrode's whole current  | Datasheet, section 6.                    |
+|     | current in power-down.                 |          | through hold, R_iso and the            |                                          |
+|     |                                        |          | protection, up to several uA into a    |                                          |
+|     |                                        |          | shorted WE.                            |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+
+1.5 Review of the plan beyond the specification
+-----------------------------------------------
+
+The plan for margins by design, the three input ranges and the assembled
+macro was worked through by hand against the project as it stood. P2 and P3
+bear on this change and are listed below. P1, P4 and P5 belong to the input
+ranges and the assembled macro, which are not built yet.
+
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| id  | failing case                           | severity | fix                                    | test or run                              |
++=====+========================================+==========+========================================+==========================================+
+| P2  | A protection and the bond pad load the | medium   | The protection is passive (no bias, no | Rows loop_stability, loop_margin and     |
+|     | loop, and a buffer held from the bias  |          | control input), so power-down and      | loop_low_current with the protection and |
+|     | would be off in power-down.            |          | VDD_DIG absent leave it as in          | the pad; rows weprot_leak and            |
+|     |                                        |          | operation. The loop bench carries it   | weprot_leak_zero.                        |
+|     |                                        |          | and 31 fF of bond pad (80 um of        |                                          |
+|     |                                        |          | TopMetal2, from the kit's capacitance  |                                          |
+|     |                                        |          | table) in front of WE; it adds 138 fF  |                                          |
+|     |                                        |          | on the electrode's node (weprot bench, |                                          |
+|     |                                        |          | c_pad_ff).                             |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| P3  | 100 frames of the anodic bench cost    | high     | CI judges 20 frames at -100 pA by WE's | Rows anodic_excursion and anodic_rate;   |
+|     | too much for CI, and -10 pA moves the  |          | excursion and its rate over the last   | make anodic (abuse document, 5.3). CI    |
+|     | unrepaired WE too little.              |          | ten; the 100-frame run at three        | wall time in the README.                 |
+|     |                                        |          | currents is make anodic, recorded.     |                                          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
