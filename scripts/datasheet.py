@@ -227,6 +227,12 @@ def electrode_rows():
     return out
 
 
+def span(values, form):
+    """The range of values as text, one figure where both ends print alike."""
+    low, high = format(min(values), form), format(max(values), form)
+    return low if low == high else f"{low} to {high}"
+
+
 def we_error_rows():
     out = []
     for current in (1.0, 10.0, 50.0):
@@ -390,8 +396,8 @@ def write(build, out_path):
         "WE carries its own ESD protection: diode pairs from the pad to a shield that",
         "100 kOhm of rppd holds at VREF, diodes from the shield to both rails, and",
         "1 kOhm in series to the core. Its diodes see only the drop across R_iso, so",
-        f"it leaks {min(leak):.3g} to {max(leak):.3g} pA into WE at 85 C over the corners and both",
-        f"VREF ends, and it puts {min(cap):.0f} to {max(cap):.0f} fF on the electrode's node (weprot",
+        f"it leaks {span(leak, '.3g')} pA into WE at 85 C over the corners and both",
+        f"VREF ends, and it puts {span(cap, '.0f')} fF on the electrode's node (weprot",
         "bench, schematic). It has no bias or control input, so the same holds in",
         "power-down and with VDD_DIG absent.",
         "",
