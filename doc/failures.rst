@@ -248,10 +248,10 @@ benches, on the schematic.
   the sweep bench then failed at every point (INL 3.26% FS) and the model fit
   stopped, because the sink's diode node carries only aA while Mn conducts.
   gmin of 1e-15 solves the zero-input point, and a 1 fS shunt on every node
-  (rshunt, below 4 fA) the points above zero. The drift and anodic benches set
-  gmin, and the sweep bench and the model fit set both. Benches not rerun with
-  the sink (frame, overrange, noise, supply order, settle count) keep the
-  default.
+  (rshunt, below 4 fA) the points above zero. The drift, anodic and wake
+  benches set gmin, and the sweep bench and the model fit set both. The frame,
+  overrange, noise and supply-order benches keep the default and converge in
+  the sign-off run; the settle-count bench was not rerun.
 
 2.21 Slow cycle of the anodic sink at -10 pA
   With the level-shift PMOS's body on VDD its threshold was above 1 V, so ax
@@ -409,6 +409,16 @@ benches, on the schematic.
   +65 nA at VREF 0.3 V and -19 nA at 0.6 V (ff_3v6_85, 85 C). The comparison
   deck declares ``sub!`` global and ties it to ground, which gives +1.7 to
   +2.6 nA there.
+
+4.17 Wake over mismatch on the extracted core
+  ``make wake-mismatch`` now runs the wake bench on the extracted core. Its
+  first run at ss_3v0_m40 had three seeds whose operating point failed with
+  ngspice's default gmin, and the transient fallback started the 1 nF
+  electrode 120 mV from its power-down level, so it never came within 1 mV.
+  With gmin at 1e-15 the operating point converges by gmin stepping, and 30 of
+  30 seeds are within 50 us at ss_3v0_m40 (at most 22.3 us) and at ff_3v6_85
+  (at most 23.5 us); in 18 and 12 cases WE never leaves the 1 mV band. The
+  wake bench keeps gmin at 1e-15.
 
 5. Layout
 =========

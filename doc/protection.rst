@@ -176,7 +176,9 @@ front of WE in both copies, with the electrode on the pad side. The table below
 gives the smallest phase margin over the four electrodes from
 ``signoff sim signoff/horpot.toml loop`` at each corner, on the extracted core
 with the schematic bias and protection (runs build/sim/loop-CORNER), beside
-the same bench without the protection (runs build/sim/loop-base-CORNER).
+the same bench without the protection (runs build/sim/loop-base-CORNER). Both
+were run on the core as it stood before the feedforward capacitor C_f, the
+larger input pair and the anodic sink were added.
 
 +------------+-------+----------------------+----------------------+
 | corner     | I_in  | without, deg         | with protection, deg |
@@ -206,18 +208,18 @@ the same bench without the protection (runs build/sim/loop-base-CORNER).
 | ff_3v6_85  | 10 pA | 49.74                | 49.81                |
 +------------+-------+----------------------+----------------------+
 
-The protection costs about 0.55 deg at 50 nA and moves the margin by -0.02 to
-+0.52 deg from 10 pA to 1 nA. The locked row
-``loop_stability`` holds at every corner. The project row ``loop_low_current``
-stays missed at ss_3v0_m40 and 10 pA (44.40 deg), as without the protection.
+The protection cost about 0.55 deg at 50 nA and moved the margin by -0.02 to
++0.52 deg from 10 pA to 1 nA on that core. With C_f the loop rows hold at every
+corner with the protection and the pad in the bench (sign-off run, README).
 
 6. Drift
 ========
 
 The drift bench (``benches/drift.sp``) carries the protection and the pad in
 front of both channels. The table below gives its figures at 85 C on the
-extracted core (runs build/sim/drift-CORNER). Only ff_3v6_85 was also run
-without the protection (run build/sim/drift-base-ff_3v6_85).
+extracted core before the anodic sink was added (runs build/sim/drift-CORNER).
+Only ff_3v6_85 was also run without the protection (run
+build/sim/drift-base-ff_3v6_85).
 
 +------------+--------------------+--------------------+--------------------------+--------------------------+
 | corner     | drift_pa, without  | drift_pa, with     | window_zero_pa, without  | window_zero_pa, with     |
@@ -238,6 +240,7 @@ without the protection (run build/sim/drift-base-ff_3v6_85).
 - The discharge path was not simulated. The kit's diode models are made for
   reverse bias only, so the forward drop at ESD currents is not known from
   them.
-- The top cell (``cells/horpot.spice``) does not yet instantiate the
-  protection, and of the channel's benches only the loop and drift benches
-  carry it.
+- The protection stands in ``cells/channel.spice`` between the WE pin and the
+  core, and every bench that instantiates the core carries it in front of WE
+  (loop, drift, offset, sweep, noise, wake, anodic and the model fit). The
+  core's own configuration (``signoff/core.toml``) judges the core alone.

@@ -1,6 +1,6 @@
 # horpot
 
-horpot is an amperometric readout hard macro for IHP SG13G2. It converts 0 to 50 nA of electrode current into a voltage for an industrial dissolved-oxygen sensor chip that powers the channel down between readings. A potentiostat holds the working electrode at a bench VREF through a regulating NMOS and passes the electrode current into a 4 pF cap_cmim integrator. Correlated double sampling (CDS) with ordered reset-then-clamp release removes the reset level, and a PMOS follower drives the output. A beta-multiplier reference biases the channel, and a 1.2 V frame sequencer drives it through sg13_hv level shifters. The analog channel runs from 3.0 to 3.6 V over -40 to 85 C.
+horpot is an amperometric readout hard macro for IHP SG13G2. It converts 0 to 50 nA of electrode current into a voltage for an industrial dissolved-oxygen sensor chip that powers the channel down between readings. A potentiostat holds the working electrode at a bench VREF through a regulating NMOS and passes the electrode current into a 4 pF cap_cmim integrator. Correlated double sampling (CDS) with ordered reset-then-clamp release removes the reset level, and a PMOS follower drives the output. A beta-multiplier reference biases the channel, and a 1.2 V frame sequencer drives it through sg13_hv level shifters. WE carries its own ESD protection, which leaks fA where the kit's analog pad cell leaks nA, and a sink that the loop turns on holds WE under a net anodic current. The analog channel runs from 3.0 to 3.6 V over -40 to 85 C.
 
 The clamp of the CDS opens half a clock after the integrator's reset is released, so reset noise and the reset switch's charge are held on the clamp capacitor and cancelled. The frame bench prints that gap (clamp_lag_ns) and the gap from the sample edge to the next reset (smp_rst_ns) at the level-shifter outputs.
 
@@ -17,93 +17,111 @@ The clamp of the CDS opens half a clock after the integrator's reset is released
  VREF --+--(+) ota (-)<--+              VDD --| reset PMOS (rst_b)
         |       |        |                    |
         |       +--> g  Mn  d ----------------+---- INT --- C_int --- VSS   catch: NMOS follower
-        |            s --+-- SN -- hold -- VREF|                             from vclamp
-        |            R_iso (rppd)   settling sink on SN (bleed)
+        |       |        s --+-- SN -- hold -- VREF                          from vclamp
+        |       +-- C_f -----+   settling sink on SN (bleed)
+        |            R_iso (rppd)   anodic sink: SN to VSS while Mn is off
         |              |                     TG (smp) --- A --- C_a --- VSS
- WE ---------------------+                                 |
- (electrode: R_s --- C_dl || I_in --- VSS)               C_hold
-                                                           |
+        |    protection: 1 kOhm, diodes to shield at VREF |
+ WE ---------------------+                              C_hold
+ (electrode: R_s --- C_dl || I_in --- VSS)                |
                               vclamp --- clamp NMOS --- H --- PMOS follower (body on source) --- VOUT
 ```
 
 ## 2. Results
 
-The potentiostat, integrator and CDS core is drawn (`layout/core.py`) and every bench simulates its extraction (capacitance only), while the bias reference, the level shifters and the guard stay schematics with the kit's devices. The real-number model (`model/`) is fitted to the extracted core at each corner. Each figure below comes from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/horpot.toml`, bench decks in `benches/`) over tt_3v3_27, ss_3v0_m40 and ff_3v6_85, and names its bench and worst corner. Only a last line of SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN with the items of `signoff/pending` open. The datasheet (`doc/datasheet.rst`, written by `make datasheet`) carries the same figures.
+The potentiostat, integrator and CDS core is drawn (`layout/core.py`) and every bench simulates its extraction (capacitance only), while the bias reference, the level shifters, the guard and the protection of WE stay schematics with the kit's devices. The real-number model (`model/`) is fitted to the extracted core at each corner. Each figure below comes from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/horpot.toml`, bench decks in `benches/`) over tt_3v3_27, ss_3v0_m40 and ff_3v6_85, and names its bench and worst corner. Only a last line of SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN with the items of `signoff/pending` open. The datasheet (`doc/datasheet.rst`, written by `make datasheet`) carries the same figures.
+
+The specification's power figures hold both supplies with the sequencer. They are the two goals at the top of the table, which add the sequencer's own 1.2 V figures (rows seq_power_active and seq_power_down, from the seqsupply bench with the standard cells at transistor level) to the channel's share (rows power_active and power_down, from the frame bench, which sequences the channel with the RTL).
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.175 V | tt_3v3_27 | extracted core | frame |
-| function (output swing, 50 nA) | 0.85 to 1.45 V | 1.074 to 1.299 V | ss_3v0_m40, ff_3v6_85 | extracted core | frame |
-| inl | 0.3 % FS | 0.068 % FS | ff_3v6_85 | extracted core | sweep |
-| drift (85 C) | +/-100 pA | 0.34 to 3.03 pA | ff_3v6_85 | extracted core | drift |
-| we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | -6.57 to -3.98 mV | tt_3v3_27, VREF 0.3 V | extracted core | offset |
-| wake | 50 us | 22.9 to 25.4 us | tt_3v3_27 | extracted core | wake |
-| power_active (channel, both supplies) | 0.35 mW | 0.122 mW | tt_3v3_27 | extracted core | frame |
-| power_down (channel, both supplies) | 100 nA | 2.43 nA | tt_3v3_27 | extracted core | frame |
-| active power, channel and sequencer (goal) | 0.35 mW | 0.123 mW | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
-| power-down current, channel and sequencer (goal) | 100 nA | 41.5 nA | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
-| drift_stretch (85 C) | +/-20 pA | 3.03 pA | ff_3v6_85 | extracted core | drift |
-| noise_stretch | 200 uV rms | 485 uV rms, unmet | tt_3v3_27 | extracted core, estimate from .noise plus kT/C | noise |
-| loop_stability (1 nA, 50 nA) | 45 deg | 47.6 deg | ss_3v0_m40, 50 nA | extracted core | loop |
-| bias_startup (band of 10%) | 10 us | 0.50 us | ss_3v0_m40 | schematic | startup |
-| model_agreement | +/-1 % FS | +0.068 to +0.113 % FS | ff_3v6_85 | model against extracted core | model |
-| seq_power_down | 60 nA | 39.1 nA | tt_3v3_27 | standard cells as transistors | seqsupply |
-| seq_power_active | 5 uW | 0.84 uW | tt_3v3_27 | standard cells as transistors | seqsupply |
+| active power, both supplies with the sequencer (goal power_active_total) | 0.35 mW | @PAT mW | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
+| power-down current, both supplies with the sequencer (goal power_down_total) | 100 nA | @PDT nA | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
+| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | @FTT V | tt_3v3_27 | extracted core | frame |
+| function (output swing, 50 nA) | 0.85 to 1.45 V | @FN V | ss_3v0_m40, ff_3v6_85 | extracted core | frame |
+| inl | 0.3 % FS | @INL % FS | ff_3v6_85 | extracted core | sweep |
+| drift (85 C) | +/-100 pA | @DRIFT pA | ff_3v6_85 | extracted core | drift |
+| we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | @WEOFF mV | tt_3v3_27, VREF 0.3 V | extracted core | offset |
+| wake | 50 us | @WAKE us | ff_3v6_85 | extracted core | wake |
+| power_active (the channel's share) | 0.35 mW | @PA mW | tt_3v3_27 | extracted core | frame |
+| power_down (the channel's share) | 100 nA | @PD nA | tt_3v3_27 | extracted core | frame |
+| drift_stretch (85 C) | +/-20 pA | @DRIFTS pA | ff_3v6_85 | extracted core | drift |
+| noise_stretch | 200 uV rms | @NOISE uV rms, unmet | tt_3v3_27 | extracted core and schematic, estimate from .noise plus kT/C | noise |
+| loop_stability (1 nA, 50 nA) | 45 deg | @LOOP deg | ff_3v6_85, 50 nA | extracted core | loop |
+| bias_startup (band of 10%) | 10 us | @START us | ss_3v0_m40 | schematic | startup |
+| model_agreement | +/-1 % FS | @MODEL % FS | @MODELC | model against extracted core | model |
+| seq_power_down | 60 nA | @SPD nA | tt_3v3_27 | standard cells as transistors | seqsupply |
+| seq_power_active | 5 uW | @SPA uW | tt_3v3_27 | standard cells as transistors | seqsupply |
 | seq_bench (failed checks) | 0 | 0 | | RTL with the model | seq |
 | seq_reset (unknown outputs) | 0 | 0 | | RTL and synthesised netlist | reset |
-| flow_setup (slow corner) | 0 ns | 298.8 ns | | routed standard cells | flow |
-| flow_hold (fast corner) | 0 ns | 0.141 ns | | routed standard cells | flow |
+| flow_setup (slow corner) | 0 ns | @FSET ns | | routed standard cells | flow |
+| flow_hold (fast corner) | 0 ns | @FHOLD ns | | routed standard cells | flow |
 | flow_violations | 0 | 0 | | routed standard cells | flow |
 | flow_derate | 5 % | 5 % | | routed standard cells | flow |
 
-The two goals are the specification's power figures. They add the sequencer's own 1.2 V figures (rows seq_power_active and seq_power_down, from the seqsupply bench with the standard cells at transistor level) to the channel's, because the frame bench sequences the channel with the RTL.
+The wake figure is the largest over both electrodes. Some cases never leave the 1 mV band, and the bench prints 0 us for them. The flow's setup slack of 0 ns is OpenSTA's time-borrowing figure at the EN synchroniser's latch; the paths out of the latch have 798.96 ns of setup slack at the slow corner (`doc/flow.rst`, 3).
 
 The project's own rows are listed below, from the same run.
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | 1.074 to 1.296 V | ss_3v0_m40, ff_3v6_85 | extracted core | core (signoff/core.toml) |
-| window_zero (whole window at zero input, 85 C) | +/-100 pA | 34.7 to 37.6 pA | tt_3v3_27 | extracted core | drift |
-| loop_low_current (10 pA, 100 pA) | 45 deg | 44.3 deg, unmet | ss_3v0_m40, 10 pA | extracted core | loop |
-| model_c_eff (one band a cap corner) | 4.0 to 4.4, 4.4 to 4.84, 3.6 to 3.96 pF | 4.148, 4.546, 3.750 pF | | extracted core | model |
-| model_leak | +/-30 pA | -0.27 to 3.16 pA | ff_3v6_85 | extracted core | model |
-| model_cds_loss | 8 % | 1.09 to 1.33 % | ff_3v6_85 | extracted core | model |
-| model_follower_gain | 0.97 to 1.0 | 0.9987 to 0.9989 | ff_3v6_85 | extracted core | model |
-| model_follower_offset | 500 to 1000 mV | 697 to 868 mV | ss_3v0_m40 | extracted core | model |
-| model_vclamp | 1.5 to 1.7 V | 1.538 to 1.637 V | ss_3v0_m40 | schematic bias, extracted core | model |
-| supply order, code held, en_a | 0.3 V | 9.0 mV | ss_3v0_m40 | extracted core | supply_order |
-| supply order, WE against its held level | 1 mV | 0.081 mV | ff_3v6_85 | extracted core | supply_order |
-| supply order, current with one supply alone | 100 nA | 1.39 nA | tt_3v3_27 | extracted core | supply_order |
-| overrange_step (frame after 200 nA) | +/-0.3 % FS | +60.3 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
-| overrange_recover | 50 us | 78.7 us, unmet | ss_3v0_m40 | extracted core | overrange |
-| overrange_short_step (frame after a short) | +/-0.3 % FS | +70.0 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
-| overrange_short_recover | 50 us | 193 us, unmet | ff_3v6_85 | extracted core | overrange |
-| latch_up_tie (LU.b) | 20 um | 11.1 um | | layout | make rules |
-| wide_line_spacing | 0 | 0 | | layout | make rules |
+| core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | @CORESW V | ss_3v0_m40, ff_3v6_85 | extracted core | core (signoff/core.toml) |
+| window_zero (whole window at zero input, 85 C) | +/-100 pA | @WZ pA | tt_3v3_27 | extracted core | drift |
+| loop_margin (1 nA, 50 nA) | 55 deg | @LM deg | ff_3v6_85, 50 nA | extracted core, with the protection and the pad | loop |
+| loop_low_current (10 pA, 100 pA) | 45 deg | @LLC deg | ff_3v6_85, 100 pA | extracted core, with the protection and the pad | loop |
+| ota_offset_sigma (SN less VREF, 30 samples) | 0.4 mV | @OOS mV | ss_3v0_m40 | extracted core | offset |
+| we_offset_corners (mean +/- 3 sigma, 30 samples) | +/-12 mV | @WOC mV | ss_3v0_m40, VREF 0.3 V | extracted core | offset |
+| weprot_leak (WE at VREF less 5.5 mV, 85 C) | +/-5 pA | @WPL pA | ff_3v6_85 | schematic | weprot |
+| weprot_leak_zero (WE at VREF, 85 C) | +/-5 pA | @WPZ pA | ss_3v0_m40 | schematic | weprot |
+| anodic_excursion (-100 pA, 20 frames, 85 C) | 1 mV | @ANE mV | ff_3v6_85 | extracted core | anodic |
+| anodic_rate (last ten frames) | 10 mV/s | @ANR mV/s | ss_3v0_m40 | extracted core | anodic |
+| model_c_eff (one band a cap corner) | 4.0 to 4.4, 4.4 to 4.84, 3.6 to 3.96 pF | @CEFF pF | | extracted core | model |
+| model_leak | +/-30 pA | @MLEAK pA | ff_3v6_85 | extracted core | model |
+| model_cds_loss | 8 % | @MCDS % | | extracted core | model |
+| model_follower_gain | 0.97 to 1.0 | @MFG | | extracted core | model |
+| model_follower_offset | 500 to 1000 mV | @MFO mV | ss_3v0_m40 | extracted core | model |
+| model_vclamp | 1.5 to 1.7 V | @MVC V | ss_3v0_m40 | schematic bias, extracted core | model |
+| supply order, code held, en_a | 0.3 V | @SOEN mV | ss_3v0_m40 | extracted core | supply_order |
+| supply order, WE against its held level | 1 mV | @SOWE mV | ff_3v6_85 | extracted core | supply_order |
+| supply order, current with one supply alone | 100 nA | @SOI nA | tt_3v3_27 | extracted core | supply_order |
+| overrange_step (frame after 200 nA) | +/-0.3 % FS | @ORS % FS, unmet | ss_3v0_m40 | extracted core | overrange |
+| overrange_recover | 50 us | @ORR us, unmet | ss_3v0_m40 | extracted core | overrange |
+| overrange_short_step (frame after a short) | +/-0.3 % FS | @OSS % FS, unmet | ss_3v0_m40 | extracted core | overrange |
+| overrange_short_recover | 50 us | @OSR us, unmet | ff_3v6_85 | extracted core | overrange |
+| latch_up_tie (LU.b) | 20 um | @TIE um | | layout of the core | rules |
+| wide_line_spacing | 0 | 0 | | layout of the core | rules |
 
-The loop holds 45 degrees from 0.1 nA on the extracted core and from 0.2 nA on the schematic. Below that, Mn's transconductance puts the crossover under the zero of (R_iso + R_s) C_dl, and three attempts to hold the margin down to 10 pA failed (`doc/failures.rst`, 2.13). After an overrange or a short the readout follows the charge through the WE pin within 0.16% FS while it is in range, and the first frame reads high by the charge that the double layer takes back, which any step of the input current also gives. Three attempts are recorded (`doc/failures.rst`, 2.14, and `doc/abuse.rst`, 3). These rows stand in `signoff/pending`.
+With VDD absent, VREF feeds the VDD rail through the protection's 100 kOhm and its upper rail diode, so the supply-order current reads negative in that case (@SOINEG nA). After an overrange or a short the readout follows the charge through the WE pin within 0.16% FS while it is in range, and the first frame reads high by the charge that the double layer takes back, which any step of the input current also gives. Three attempts are recorded (`doc/failures.rst`, 2.14, and `doc/abuse.rst`, 3). These rows stand in `signoff/pending`.
 
-### 2.1 Core layout
+### 2.1 Loop margin
 
-The core is 152 um by 194 um (core.area_um2 = 29334) and carries 941 fF of extracted wiring capacitance (core.wiring_fF), from `signoff run signoff/core.toml`, which passes DRC, LVS and extraction. The input pair is a common-centroid row of eight units a side with a dummy at each end, the loads are interdigitated, C_int, C_a and C_hold are seven, one and four units of one 0.5 pF capacitor, and R_iso is ten equal segments. Extraction lowers the swing by about 5% at tt_3v3_27 against the schematic, mostly through wiring on INT and A. The picture below is written by `layout/png.py` from the GDS (`make build/core_layout.png`).
+A 0.1 pF cap_cmim from Mn's gate to SN (C_f) carries the loop above gm/(2 pi C_f), so the crossover sits near 1.3 to 1.9 MHz whatever the input current, and the margin no longer rests on the wiring. With the protection and 31 fF of bond pad in front of WE, the extracted core holds @LM degrees at 50 nA and @LLC degrees from 10 pA. On the schematic (`signoff sim --schematic`) the same bench gives 65.4 degrees at 50 nA and 97.8 degrees at 100 pA at ss_3v0_m40, and 64.5 and 95.9 degrees at ff_3v6_85. Sides of 6, 10 and 12 um gave less at 50 nA than the 8 um kept (`doc/failures.rst`, 2.17).
+
+### 2.2 Core layout
+
+The core is 178 um by 204 um (core.area_um2 = @AREA) and carries @WIRE fF of extracted wiring capacitance (core.wiring_fF), from `signoff run signoff/core.toml`, which passes DRC, LVS and extraction. The input pair is a common-centroid row of eight units a side with a dummy at each end, the loads are interdigitated, C_int, C_a and C_hold are seven, one and four units of one 0.5 pF capacitor, R_iso is ten equal segments, C_f stands beside the settling sink's capacitor, and the anodic sink's seven devices sit in the rows of the devices they work with. The picture below is written by `layout/png.py` from the GDS (`make build/core_layout.png`).
 
 ![core layout](doc/core_layout.png)
 
-### 2.2 Electrode offset and wake-up over mismatch
+### 2.3 Electrode offset and wake-up over mismatch
 
-The offset row is judged over 30 fixed-seed mismatch samples at tt_3v3_27, at VREF 0.3 V and 0.6 V. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. The OTA's own offset (SN less VREF) has a sigma of 0.365 mV over the same samples on the schematic and 0.305 mV on the extracted core (offset bench, `signoff sim`), within the 0.4 mV of its budget. Outside CI, `make wake-mismatch` ran the wake bench over 30 seeds on the schematic: 30 of 30 were within 50 us at ss_3v0_m40, and at ff_3v6_85 all 28 seeds that simulated were, while seeds 15 and 29 found no operating point (`doc/failures.rst`, 4.14). The latter stand in `signoff/pending`.
+The offset rows are judged over 30 fixed-seed mismatch samples at VREF 0.3 V and 0.6 V, the locked row at tt_3v3_27 and the project's rows at ss_3v0_m40 and ff_3v6_85. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. The OTA's own offset (SN less VREF) has a sigma of @OOSR mV over those samples on the extracted core, against its budget of 0.4 mV, with input pair units of 45 um and loads of 9/24. The extraction splits each pair unit into its three fingers, which leaves the expected sigma unchanged: over 200 samples at tt_3v3_27 the earlier eight-unit pair gave 0.376 mV on the schematic and 0.364 mV extracted (`doc/failures.rst`, 2.16). Outside CI, `make wake-mismatch` ran the wake bench on the extracted core over 30 seeds: @WMSS at ss_3v0_m40 and @WMFF at ff_3v6_85 within 50 us.
 
-### 2.3 Noise
+### 2.4 Working electrode
 
-The noise estimate is the root sum of squares of the terms that the noise bench prints apart, at VOUT: thermal noise of R_iso and R_s on C_dl, the OTA, the sample switch's kT/C, the clamp's kT/C, the noise of vclamp held on H at clamp release and the follower in the hold phase. The datasheet lists each term from the same run. The electrode's shot noise (224 uV at 50 nA over 100 us) is not included, because the bench's current source is noiseless. ngspice has no periodic noise analysis, so the figure is an estimate from `.noise` plus kT/C. The potentiostat loop runs as its schematic in this bench, so that the electrode's share can be named device by device.
+The protection of WE (`cells/weprot.spice`, `doc/protection.rst`) holds every junction on the pad between the pad and a shield that 100 kOhm of rppd keeps at VREF, so it leaks @WPL pA at 85 C (weprot bench), where the kit's analog pad cell leaks -491 to +2635 pA through the same bench. It puts 138 fF on the electrode's node and adds 1 kOhm in series. A sink that the loop turns on when Mn is starved takes a net anodic current from SN (`doc/abuse.rst`, 5): at -100 pA over 20 frames at 85 C, WE stays within @ANE mV of its level. `make anodic` ran 100 frames on the extracted core at ss_3v0_m40, 85 C: 0.254 mV and 0.58 mV/s at -100 pA, 0.238 mV and 1.11 mV/s at -10 pA, and 0.237 mV and 0.025 mV/s at zero. The sink holds about 0.25 nA, and while the current is anodic the channel reads about zero.
 
-### 2.4 Model, sequencer and flow
+### 2.5 Noise
 
-The model bench fits the model's parameters from the extracted core at each corner and compares one 50 nA frame with the transistors (`doc/model.rst`). The sequencer's testbench runs 1462 checks around the model, and the reset test runs the RTL and the synthesised netlist with the kit's cell models (`doc/sequencer.rst`). The stock OpenROAD flow routes the sequencer with no violation (`doc/flow.rst`).
+The noise estimate is the root sum of squares of the terms that the noise bench prints apart, at VOUT: thermal noise of R_iso and R_s on C_dl, the OTA, the sample switch's kT/C, the clamp's kT/C, the noise of vclamp held on H at clamp release and the follower in the hold phase. The potentiostat loop runs as its schematic in this bench, so that the electrode's share can be named device by device, and the clamp level comes from the bias's schematic; the switch terms and the follower come from the extracted core. The datasheet lists each term with its source. The electrode's shot noise (224 uV at 50 nA over 100 us) is not included, because the bench's current source is noiseless. ngspice has no periodic noise analysis, so the figure is an estimate from `.noise` plus kT/C.
 
-### 2.5 Runs outside CI
+### 2.6 Model, sequencer and flow
 
-`doc/abuse.rst` holds the supply-order, overrange and settle-count runs, and `doc/crossings.rst` the short block benches at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives against the transistors), both on the schematic.
+The model bench fits the model's parameters from the extracted core at each corner and compares one 50 nA frame with the transistors (`doc/model.rst`). The sequencer's testbench runs 1676 checks around the model, EN's latency in both phases of CLK among them, and the reset test runs the RTL and the synthesised netlist with the kit's cell models (`doc/sequencer.rst`). EN reaches the clock gate through a latch open while CLK is high, so EN rising starts the wake at the second rising edge of CLK when CLK is high at its edge and at the third when it is low. The stock OpenROAD flow routes the sequencer with no violation (`doc/flow.rst`).
+
+### 2.7 Runs outside CI
+
+`doc/abuse.rst` holds the supply-order, overrange, settle-count and anodic runs, `doc/protection.rst` the kit's pad cell beside the protection, and `doc/crossings.rst` the short block benches at the crossings of the ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives against the transistors), all on the schematic unless they say otherwise.
 
 ## 3. Pins
 
@@ -132,12 +150,12 @@ Two commands set up and run everything:
 
 ```
 make sim      # one frame of the whole channel at tt_3v3_27 (CORNER=ss_3v0_m40 for another corner)
-make test     # builds the sequencer and the core from source, runs the unit tests, the rule measure, the testbench, the reset test and both sign-off runs
+make test     # builds the sequencer and the core from source, runs the unit tests, the testbench, the reset test and both sign-off runs
 ```
 
-Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make core drc lvs pex`, `make rules`, `make rtl`, `make model-check CORNER=tt_3v3_27` (the model bench and the model's linearity record), `make seq-bench`, `make reset-test`, `make flow` (the sequencer through the stock OpenROAD flow) and `make datasheet` (writes `doc/datasheet.rst` and its curves from the last sign-off run in `build/signoff`), and, outside CI, `make wake-mismatch`, `make settle-count` and `make crossings`.
+Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make core drc lvs pex`, `make rules`, `make rtl`, `make model-check CORNER=tt_3v3_27` (the model bench and the model's linearity record), `make seq-bench`, `make reset-test`, `make flow` (the sequencer through the stock OpenROAD flow) and `make datasheet` (writes `doc/datasheet.rst` and its curves from the last sign-off run in `build/signoff`), and, outside CI, `make wake-mismatch` (on the extracted core), `make anodic`, `make settle-count` and `make crossings`. The kit's analog pad cell runs through the protection's bench from `benches/kitpad.toml`, a configuration that CI does not run (`doc/protection.rst`, 4.2).
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The sign-off command takes a command bench's figures only from a simulation of a netlist, so the two layout rules that `layout/rules.py` measures on the GDS are held by `make rules` and their rows stand open with a reason that starts with "tool:". The tools yosys, ngspice, iverilog, the OpenROAD flow under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
+The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The two layout rules that `layout/rules.py` measures on the GDS are rows of signoff/horpot.toml, one run for each drawn layout. The tools yosys, ngspice, iverilog, the OpenROAD flow under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
 
 ## 5. Simulation cost
 
@@ -163,10 +181,10 @@ The standard-cell sequencer alone at transistor level costs about 12 s of CPU pe
 | model | the real-number model of the channel and the macro, its fit bench and the linearity record |
 | tb | the sequencer's testbench, the reset test and the model's own benches |
 | flow | the Yosys synthesis script and the OpenROAD flow's configuration, constraints and report hook |
-| benches | sign-off benches; benches/blocks holds the block design benches |
+| benches | sign-off benches, and the kit pad's comparison configuration; benches/blocks holds the block design benches |
 | scripts | the line fit, the noise integral, the netlist writer, the flow, testbench and reset-test commands, the plots and the datasheet writer |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | unit tests of the measurement code, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc | the datasheet, the design review table, the design failure notes, the abuse, crossing, model, sequencer and flow documents, the curves and the layout picture |
+| doc | the datasheet, the design review table, the design failure notes, the abuse, protection, crossing, model, sequencer and flow documents, the curves and the layout picture |
 
 `build/rtl/seq.spice` is written by `make rtl` from the synthesised netlist by `scripts/seq_spice.py`, and is never committed.
