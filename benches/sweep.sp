@@ -17,8 +17,9 @@
 * 0.3% FS is 3.6 mV at VOUT, so the integration error must stay well below it
 * At -40 C the operating points failed with the default gmin, whose currents
 * compete with the few pA on which the anodic sink hands over, and above zero
-* input without a 1 fS shunt on every node, which adds below 4 fA.
-.option reltol=1e-5 gmin=1e-15 rshunt=1e15
+* input without a shunt on every node. A 1 fS shunt still left 50 nA without
+* one at ss with the resistors' bcs; 10 fS adds below 40 fA.
+.option reltol=1e-5 gmin=1e-15 rshunt=1e14
 
 * ==============================================================================
 * Supplies and controls

@@ -39,11 +39,12 @@ and 108 s of CPU for the four crossings, and 24 s and 62 s for the three corners
 
 Every figure is from the schematic with the kit's devices. No figure comes from
 an extracted layout. The figures come from ``make crossings`` and
-``scripts/crossings tt_3v3_27 ss_3v0_m40 ff_3v6_85`` on the clamp-level
-generator of the design failures, 1.8, and on the level shifters with their
-weak cross-coupled NMOS (1.7). The OTA then had six pair units a side. The
-eight-unit pair of 2.15 lowers the 50 nA margin by about 6 degrees at the
-corners and was not run at the crossings.
+``scripts/crossings tt_3v3_27 ss_3v0_m40 ff_3v6_85`` on the design as it now
+stands: the eight-unit pair of 45 um units with loads of 9/24, the feedforward
+capacitor C_f, the anodic sink and the protection of WE. The sweep bench's
+operating point at 50 nA failed at ss_bcs_27 with a shunt of 1 fS on every
+node, and ngspice's transient fallback started the electrode 330 mV from its
+level, which read 18.1% FS. With 10 fS it converges (design failures, 2.20).
 
 2.2 Figures
 -----------
@@ -57,13 +58,13 @@ figure                       limit    three corners     ss_3v6_m40  ff_3v0_85  f
 bias start-up time (us)      10 max   0.425 to 0.498    0.472       0.409      0.502      0.429
 bias current (uA)            none     4.08 to 6.72      4.40        6.46       4.74       5.99
 vclamp (V)                   none     1.543 to 1.636    1.548       1.631      1.525      1.671
-WE less VREF at 50 nA (mV)   +/-12    -5.61 to -4.78    -5.61       -4.79      -5.67      -4.73
-SN less VREF at 50 nA (mV)   none     -0.188 to -0.117  -0.117      -0.193     -0.121     -0.187
-phase margin at 1 nA (deg)   45 min   76.5 to 81.3      81.7        76.1       77.6       78.7
-phase margin at 50 nA (deg)  45 min   53.4 to 54.1      53.6        53.9       54.6       53.4
-drift at 85 C (pA)           +/-100   2.96              not run     2.80       not run    not run
-INL (% FS)                   0.3 max  0.032 to 0.073    0.166       0.015      0.040      0.078
-gain (mV/nA)                 none     22.5 to 27.4      22.6        27.4       22.5       27.5
+WE less VREF at 50 nA (mV)   +/-12    -5.65 to -4.79    -5.65       -4.79      -5.70      -4.74
+SN less VREF at 50 nA (mV)   none     -0.151 to -0.095  -0.095      -0.155     -0.096     -0.153
+phase margin at 1 nA (deg)   45 min   92.8 to 94.4      93.3        93.5       97.0       91.7
+phase margin at 50 nA (deg)  45 min   64.5 to 65.4      65.8        64.3       66.3       64.1
+drift at 85 C (pA)           +/-100   5.10              not run     4.80       not run    not run
+INL (% FS)                   0.3 max  0.029 to 0.071    0.163       0.013      0.037      0.071
+gain (mV/nA)                 none     22.5 to 27.4      22.6        27.4       22.5       27.4
 level shifter delay (ns)     none     2.96 to 3.84      3.49        3.51       2.83       3.96
 level shifter skew (ns)      none     1.95 to 2.18      1.57        2.69       2.04       2.18
 level shifter static (nA)    none     0.00003 to 0.32   0.00005     0.228      0.025      0.0003
@@ -82,8 +83,8 @@ specification and stand for comparison with the three corners.
 
 No figure missed its limit and every run gave its figures. The drift bench was
 not run at ss_3v6_m40, ff_wcs_27 and ss_bcs_27, which are not hot. The largest
-change against the three corners is the INL at ss_3v6_m40, 0.166% FS against
-0.073% FS at the worst of the three, which is 55% of the limit. The clamp level
+change against the three corners is the INL at ss_3v6_m40, 0.163% FS against
+0.071% FS at the worst of the three, which is 54% of the limit. The clamp level
 vclamp spans 1.525 V at ff_wcs_27 to 1.671 V at ss_bcs_27, inside its budget of
 1.5 to 1.7 V. Before the change of 1.8 it ran on the reference current and
 spanned 1.461 to 1.774 V there.

@@ -247,8 +247,12 @@ benches, on the schematic.
   start left SN 122 mV below VREF, so the drift bench read 52957 pA. At -40 C
   the sweep bench then failed at every point (INL 3.26% FS) and the model fit
   stopped, because the sink's diode node carries only aA while Mn conducts.
-  gmin of 1e-15 solves the zero-input point, and a 1 fS shunt on every node
-  (rshunt, below 4 fA) the points above zero. The drift, anodic and wake
+  gmin of 1e-15 solves the zero-input point, and a shunt on every node the
+  points above zero. A 1 fS shunt (below 4 fA) still left the 50 nA point of
+  the sweep without an operating point at the crossing ss_bcs_27, where the
+  transient fallback started the electrode 330 mV low and the INL read 18.1%
+  FS; the sweep bench now takes 10 fS (below 40 fA), and the crossing reads
+  0.071% FS. The drift, anodic and wake
   benches set gmin, and the sweep bench and the model fit set both. The frame,
   overrange, noise and supply-order benches keep the default and converge in
   the sign-off run; the settle-count bench was not rerun.
