@@ -1,4 +1,4 @@
-* overrange: whole channel, a 200 nA frame and a shorted electrode, then 50 nA frames
+* overrange: whole channel, a 200 nA frame or a shorted electrode, then 50 nA frames
 * ==============================================================================
 * overrange.sp
 * Frames after an overrange and an electrode short
@@ -8,7 +8,8 @@
 .include cells/pstat.spice
 .include cells/channel.spice
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
-.param rs=20k cdl=220p
+.param rs=20k cdl=220p kind=0
+.csparam kind_cs={kind}
 .option method=gear maxord=2 reltol=1e-4
 
 * ==============================================================================
@@ -40,9 +41,9 @@ cset0  settle0   0  5f
 * ==============================================================================
 * Sequencer
 * ==============================================================================
-* The sequencer runs as its RTL in Icarus and drives both channels' level
-* shifters, because two d_cosim instances in one run crash ngspice. The bridge
-* thresholds are equal, so that an edge never passes through an unknown value.
+* The sequencer runs as its RTL in Icarus and drives the channel's level
+* shifters. The bridge thresholds are equal, so that an edge never passes
+* through an unknown value.
 aseq_in  [clk rst_n en settle1 settle0] [d_clk d_rst_n d_en d_settle1 d_settle0] seq_in
 .model seq_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
 aseq     [d_clk d_rst_n d_en d_settle1 d_settle0]
@@ -70,57 +71,48 @@ rclamp_d clamp_y clamp_d 2k
 rsmp_d   smp_y   smp_d   2k
 
 * ==============================================================================
-* Faults
+* Fault
 * ==============================================================================
-* fault line, high through the third frame
+* kind 0 draws 200 nA through the third frame, kind 1 shorts WE to VSS through
+* a 1 kOhm switch; each is its own run, so that one channel is simulated a run.
 vfault   fault   0  pwl(0 0 368u 0 369u 1 474u 1 475u 0)
 .csparam t_fault_from=368u
 .csparam t_fault_to=475u
 
-* short: WE to VSS through a 1 kOhm switch
+* ==============================================================================
+* Channel
+* ==============================================================================
+xch      vdd vdd_dig 0 vref_ch pin vout en_d hold_d bleed_d rst_d clamp_d smp_d channel
+rvref_ch vref_src vref_ch 1k
+vpin     pin we 0
+rs       we cdl {rs}
+cdl      cdl 0 {cdl}
+iin      cdl 0 50n
+cout     vout 0 5p
+
+.if (kind == 0)
+gin      cdl 0 fault 0 150n  $ 200 nA in all during the fault
+.else
 * A behavioural conductance here stopped the operating point at ff_3v6_85.
-sshort   we_short  0  fault 0  short
+sshort   we  0 fault 0 short
 .model short sw vt=0.5 vh=0 ron=1k roff=1e12
-
-* ==============================================================================
-* Channels
-* ==============================================================================
-* Each channel has its own 1 kOhm from VREF, so the short does not reach the
-* other channel through a shared pin resistance.
-xch_over   vdd vdd_dig 0 vref_over pin_over vout_over en_d hold_d bleed_d rst_d clamp_d smp_d channel
-rvref_over vref_src vref_over 1k
-vpin_over  pin_over we_over 0
-rs_over    we_over cdl_over {rs}
-cdl_over   cdl_over 0 {cdl}
-gin_over   cdl_over 0 fault 0 150n  $ 200 nA in all during the fault
-iin_over   cdl_over 0 50n
-cout_over  vout_over 0 5p
-
-xch_short   vdd vdd_dig 0 vref_short pin_short vout_short en_d hold_d bleed_d rst_d clamp_d smp_d channel
-rvref_short vref_src vref_short 1k
-vpin_short  pin_short we_short 0
-rs_short    we_short cdl_short {rs}
-cdl_short   cdl_short 0 {cdl}
-iin_short   cdl_short 0 50n
-cout_short  vout_short 0 5p
+.endif
 
 .control
-save v(we_over) v(we_short) v(vref_over) v(vref_short) v(vout_over) v(vout_short)
-+    i(vpin_over) i(vpin_short)
-+    v(xch_over.rst_ls) v(xch_over.clamp_ls) v(xch_over.smp_ls)
+save v(we) v(vref_ch) v(vout) i(vpin) v(xch.rst_ls) v(xch.clamp_ls) v(xch.smp_ls)
 tran 100n 697u
 
 * frame edges at the level-shifter outputs
 * The second frame is the last before the fault, the fourth the first after it.
-meas tran t_clamp_2 when v(xch_over.clamp_ls)=1.5 fall=2
-meas tran t_smp_2   when v(xch_over.smp_ls)=1.5 fall=2
-meas tran t_rst_2   when v(xch_over.rst_ls)=1.5 rise=1 td=$&t_smp_2
-meas tran t_clamp_4 when v(xch_over.clamp_ls)=1.5 fall=4
-meas tran t_smp_4   when v(xch_over.smp_ls)=1.5 fall=4
-meas tran t_rst_4   when v(xch_over.rst_ls)=1.5 rise=1 td=$&t_smp_4
-meas tran t_clamp_5 when v(xch_over.clamp_ls)=1.5 fall=5
-meas tran t_smp_5   when v(xch_over.smp_ls)=1.5 fall=5
-meas tran t_rst_5   when v(xch_over.rst_ls)=1.5 rise=1 td=$&t_smp_5
+meas tran t_clamp_2 when v(xch.clamp_ls)=1.5 fall=2
+meas tran t_smp_2   when v(xch.smp_ls)=1.5 fall=2
+meas tran t_rst_2   when v(xch.rst_ls)=1.5 rise=1 td=$&t_smp_2
+meas tran t_clamp_4 when v(xch.clamp_ls)=1.5 fall=4
+meas tran t_smp_4   when v(xch.smp_ls)=1.5 fall=4
+meas tran t_rst_4   when v(xch.rst_ls)=1.5 rise=1 td=$&t_smp_4
+meas tran t_clamp_5 when v(xch.clamp_ls)=1.5 fall=5
+meas tran t_smp_5   when v(xch.smp_ls)=1.5 fall=5
+meas tran t_rst_5   when v(xch.rst_ls)=1.5 rise=1 td=$&t_smp_5
 let t_top_2  = t_clamp_2 + 0.2u
 let t_held_2 = t_rst_2 + 2u
 let t_top_4  = t_clamp_4 + 0.2u
@@ -129,96 +121,74 @@ let t_top_5  = t_clamp_5 + 0.2u
 let t_held_5 = t_rst_5 + 2u
 let t_settled_from = t_clamp_2 + 50u
 
-* overrange: swings before and after
-meas tran over_top_2  find v(vout_over) at=$&t_top_2
-meas tran over_held_2 find v(vout_over) at=$&t_held_2
-meas tran over_top_4  find v(vout_over) at=$&t_top_4
-meas tran over_held_4 find v(vout_over) at=$&t_held_4
-meas tran over_top_5  find v(vout_over) at=$&t_top_5
-meas tran over_held_5 find v(vout_over) at=$&t_held_5
-let over_swing_before_v = over_top_2 - over_held_2
-let over_swing_after_v  = over_top_4 - over_held_4
-let over_swing_later_v  = over_top_5 - over_held_5
-let over_step_pct_fs       = (over_swing_after_v - over_swing_before_v) / over_swing_before_v * 100
-let over_step_later_pct_fs = (over_swing_later_v - over_swing_before_v) / over_swing_before_v * 100
-print over_swing_before_v over_swing_after_v over_step_pct_fs over_step_later_pct_fs
+* swings before and after
+meas tran top_2  find v(vout) at=$&t_top_2
+meas tran held_2 find v(vout) at=$&t_held_2
+meas tran top_4  find v(vout) at=$&t_top_4
+meas tran held_4 find v(vout) at=$&t_held_4
+meas tran top_5  find v(vout) at=$&t_top_5
+meas tran held_5 find v(vout) at=$&t_held_5
+let swing_before_v = top_2 - held_2
+let swing_after_v  = top_4 - held_4
+let swing_later_v  = top_5 - held_5
+let step_pct_fs       = (swing_after_v - swing_before_v) / swing_before_v * 100
+let step_later_pct_fs = (swing_later_v - swing_before_v) / swing_before_v * 100
 
-* overrange: readout against the charge through the WE pin
-* The double layer recharges through R_iso + R_s after the step, so the pin
+* readout against the charge through the WE pin
+* The double layer recharges through R_iso + R_s after the fault, so the pin
 * really carries more charge in the next frames. Each frame's swing is compared
-* with its own pin charge, scaled by the second frame's ratio.
-meas tran over_q_2 integ i(vpin_over) from=$&t_clamp_2 to=$&t_smp_2
-meas tran over_q_4 integ i(vpin_over) from=$&t_clamp_4 to=$&t_smp_4
-meas tran over_q_5 integ i(vpin_over) from=$&t_clamp_5 to=$&t_smp_5
-let over_pin_step_pct       = (over_q_4 / over_q_2 - 1) * 100
-let over_pin_step_later_pct = (over_q_5 / over_q_2 - 1) * 100
-let over_step_charge_pct_fs       = (over_swing_after_v / over_swing_before_v - over_q_4 / over_q_2) * 100
-let over_step_charge_later_pct_fs = (over_swing_later_v / over_swing_before_v - over_q_5 / over_q_2) * 100
-print over_q_2 over_q_4 over_q_5 over_pin_step_pct over_pin_step_later_pct
-print over_step_charge_pct_fs over_step_charge_later_pct_fs
+* with its own pin charge, scaled by the second frame's ratio. After a short
+* the discharged double layer returns about ten times full scale through the
+* pin in the first frame, so that frame is itself out of range.
+meas tran q_2 integ i(vpin) from=$&t_clamp_2 to=$&t_smp_2
+meas tran q_4 integ i(vpin) from=$&t_clamp_4 to=$&t_smp_4
+meas tran q_5 integ i(vpin) from=$&t_clamp_5 to=$&t_smp_5
+let pin_step_pct       = (q_4 / q_2 - 1) * 100
+let pin_step_later_pct = (q_5 / q_2 - 1) * 100
+let step_charge_pct_fs       = (swing_after_v / swing_before_v - q_4 / q_2) * 100
+let step_charge_later_pct_fs = (swing_later_v / swing_before_v - q_5 / q_2) * 100
 
-* overrange: electrode during and after the fault
-let over_offset = abs(v(we_over) - v(vref_over)) * 1e3
-meas tran over_we_fault_mv max over_offset from=$&t_fault_from to=$&t_fault_to
-meas tran over_we_after_mv max over_offset from=$&t_fault_to to=697u
+* electrode during and after the fault
+let offset = abs(v(we) - v(vref_ch)) * 1e3
+meas tran we_fault_mv max offset from=$&t_fault_from to=$&t_fault_to
+meas tran we_after_mv max offset from=$&t_fault_to to=697u
 
-* overrange: back within 1 mV of the electrode's level in the second frame
-meas tran over_settled avg v(we_over) from=$&t_settled_from to=$&t_smp_2
-let over_error = abs(v(we_over) - over_settled)
-meas tran over_error_end find over_error at=697u
-meas tran over_back when over_error=1m cross=last from=$&t_fault_from
-let over_recover_us = max(over_back - t_fault_to, 0) * 1e6
-let over_recovered = 1
-if over_error_end > 1m
-  let over_recover_us = (697u - t_fault_to) * 1e6
-  let over_recovered = 0
+* back within 1 mV of the electrode's level in the second frame
+meas tran settled avg v(we) from=$&t_settled_from to=$&t_smp_2
+let error = abs(v(we) - settled)
+meas tran error_end find error at=697u
+meas tran back when error=1m cross=last from=$&t_fault_from
+let recover_us = max(back - t_fault_to, 0) * 1e6
+let recovered = 1
+if error_end > 1m
+  let recover_us = (697u - t_fault_to) * 1e6
+  let recovered = 0
 end
-print over_recover_us over_recovered
 
-* short: swings before and after
-meas tran short_top_2  find v(vout_short) at=$&t_top_2
-meas tran short_held_2 find v(vout_short) at=$&t_held_2
-meas tran short_top_4  find v(vout_short) at=$&t_top_4
-meas tran short_held_4 find v(vout_short) at=$&t_held_4
-meas tran short_top_5  find v(vout_short) at=$&t_top_5
-meas tran short_held_5 find v(vout_short) at=$&t_held_5
-let short_swing_before_v = short_top_2 - short_held_2
-let short_swing_after_v  = short_top_4 - short_held_4
-let short_swing_later_v  = short_top_5 - short_held_5
-let short_step_pct_fs       = (short_swing_after_v - short_swing_before_v) / short_swing_before_v * 100
-let short_step_later_pct_fs = (short_swing_later_v - short_swing_before_v) / short_swing_before_v * 100
-print short_swing_before_v short_swing_after_v short_step_pct_fs short_step_later_pct_fs
-
-* short: readout against the charge through the WE pin
-* The discharged double layer returns about ten times full scale through the pin
-* in the first frame after the short, so that frame is itself out of range and
-* the second frame after the short is the first to be judged.
-meas tran short_q_2 integ i(vpin_short) from=$&t_clamp_2 to=$&t_smp_2
-meas tran short_q_4 integ i(vpin_short) from=$&t_clamp_4 to=$&t_smp_4
-meas tran short_q_5 integ i(vpin_short) from=$&t_clamp_5 to=$&t_smp_5
-let short_pin_step_pct       = (short_q_4 / short_q_2 - 1) * 100
-let short_pin_step_later_pct = (short_q_5 / short_q_2 - 1) * 100
-let short_step_charge_pct_fs       = (short_swing_after_v / short_swing_before_v - short_q_4 / short_q_2) * 100
-let short_step_charge_later_pct_fs = (short_swing_later_v / short_swing_before_v - short_q_5 / short_q_2) * 100
-print short_q_2 short_q_4 short_q_5 short_pin_step_pct short_pin_step_later_pct
-print short_step_charge_pct_fs short_step_charge_later_pct_fs
-
-* short: electrode during and after the fault
-let short_offset = abs(v(we_short) - v(vref_short)) * 1e3
-meas tran short_we_fault_mv max short_offset from=$&t_fault_from to=$&t_fault_to
-meas tran short_we_after_mv max short_offset from=$&t_fault_to to=697u
-
-* short: back within 1 mV of the electrode's level in the second frame
-meas tran short_settled avg v(we_short) from=$&t_settled_from to=$&t_smp_2
-let short_error = abs(v(we_short) - short_settled)
-meas tran short_error_end find short_error at=697u
-meas tran short_back when short_error=1m cross=last from=$&t_fault_from
-let short_recover_us = max(short_back - t_fault_to, 0) * 1e6
-let short_recovered = 1
-if short_error_end > 1m
-  let short_recover_us = (697u - t_fault_to) * 1e6
-  let short_recovered = 0
+* figures under the fault's name
+if kind_cs = 0
+  let over_swing_before_v = swing_before_v
+  let over_swing_after_v = swing_after_v
+  let over_step_pct_fs = step_pct_fs
+  let over_step_later_pct_fs = step_later_pct_fs
+  let over_step_charge_pct_fs = step_charge_pct_fs
+  let over_step_charge_later_pct_fs = step_charge_later_pct_fs
+  let over_recover_us = recover_us
+  let over_recovered = recovered
+  print over_swing_before_v over_swing_after_v over_step_pct_fs over_step_later_pct_fs
+  print over_step_charge_pct_fs over_step_charge_later_pct_fs over_recover_us over_recovered
+else
+  let short_swing_before_v = swing_before_v
+  let short_swing_after_v = swing_after_v
+  let short_step_pct_fs = step_pct_fs
+  let short_step_later_pct_fs = step_later_pct_fs
+  let short_step_charge_pct_fs = step_charge_pct_fs
+  let short_step_charge_later_pct_fs = step_charge_later_pct_fs
+  let short_recover_us = recover_us
+  let short_recovered = recovered
+  print short_swing_before_v short_swing_after_v short_step_pct_fs short_step_later_pct_fs
+  print short_step_charge_pct_fs short_step_charge_later_pct_fs short_recover_us short_recovered
 end
-print short_recover_us short_recovered
+print pin_step_pct pin_step_later_pct we_fault_mv we_after_mv
 .endc
 .end

@@ -179,8 +179,8 @@ covers each. Minor findings are marked m.
 |     | gave 0.305 mV.                         |          | expected sigma is unchanged (200       | mV), 30 samples at ss_3v0_m40 and        |
 |     |                                        |          | samples: 0.376 mV on the schematic,    | ff_3v6_85, both VREF ends. make          |
 |     |                                        |          | 0.364 mV extracted) and the 30 seeds   | wake-mismatch on the extracted core:     |
-|     |                                        |          | fall differently. Pair units widened   | WMSS at ss_3v0_m40, WMFF at ff_3v6_85.   |
-|     |                                        |          | to 45 um and loads to 9/24 (design     |                                          |
+|     |                                        |          | fall differently. Pair units widened   | 30 of 30 seeds within 50 us at           |
+|     |                                        |          | to 45 um and loads to 9/24 (design     | ss_3v0_m40 and 30 of 30 at ff_3v6_85.    |
 |     |                                        |          | failures, 2.16); documents corrected.  |                                          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | M3  | The 10 pA margin rested on 6.5 fF of   | medium   | A drawn 0.1 pF cap_cmim from the gate  | Row loop_margin (55 degrees at 1 nA and  |
