@@ -185,8 +185,9 @@ benches, on the schematic.
   With six pair units a side the OTA's offset sigma was 0.449 mV, above its
   budget of 0.4 mV. The pair now has eight units a side, drawn as a
   common-centroid row of sixteen with a dummy at each end. Over the 30 samples
-  at tt_3v3_27 the sigma is 0.365 mV on the schematic and 0.305 mV on the
-  extracted core. The extra gate and drain capacitance lowers the extracted
+  at tt_3v3_27 the sigma is 0.365 mV on the schematic. The 0.305 mV first given
+  for the extracted core was not the sign-off run's figure, which read 0.421
+  to 0.43 mV (2.16). The extra gate and drain capacitance lowers the extracted
   50 nA margin from 53.8 to 47.6 degrees at ss_3v0_m40 (48.3 at tt_3v3_27,
   48.4 at ff_3v6_85), and the margin at 10 pA rises from 42.0 to 44.3 degrees
   at ss_3v0_m40.

@@ -25,22 +25,22 @@ modelled, and VOUT is 0 V while en_a is low.
 The model bench (``model/fit.py``, bench ``model``) fits every parameter at the
 corner under test from the extracted core with the bias block as its schematic,
 simulated at 0, 20 and 40 nA with ideal frame edges. The table below gives the
-values of the bench's runs at the three corners, before the model's rows were
-added to the configuration.
+values of the sign-off run of ``.ci/run`` on a clean clone, with the protection
+of WE in front of the core, the feedforward capacitor C_f and the anodic sink.
 
 ==================  ==================================================  =========  ==========  =========
 parameter           meaning                                             tt_3v3_27  ss_3v0_m40  ff_3v6_85
 ==================  ==================================================  =========  ==========  =========
-c_eff_pf            capacitance on INT over the window                  4.148      4.546       3.750
-leak_pa             leakage of INT at zero input, as an input current   -0.27      -0.22       3.16
-clamp_delay_fc      charge lost between reset release and clamp         0.98       0.82        1.41
-r_iso_kohm          WE drop per unit input current                      100.97     109.96      91.92
-we_offset_mv        SN less VREF at zero input                          -0.133     -0.110      -0.178
+c_eff_pf            capacitance on INT over the window                  4.154      4.551       3.755
+leak_pa             leakage of INT at zero input, as an input current   4.09       3.58        5.72
+clamp_delay_fc      charge lost between reset release and clamp         0.89       0.76        1.32
+r_iso_kohm          WE drop per unit input current                      101.98     111.07      92.86
+we_offset_mv        SN less VREF at zero input                          -0.112     -0.093      -0.149
 vclamp_v            hold node while clamped                             1.597      1.538       1.637
-clamp_step_mv       hold-node step as the clamp opens                   -3.59      -2.88       -4.46
-cds_loss_pct        loss of the C_hold divider                          1.20       1.09        1.33
-sample_step_mv      C_a step as the sample switch opens                 -0.13      -0.05       -0.20
-feedthrough_pct     share of INT's reset step on C_a while sampled      0.96       0.89        1.05
+clamp_step_mv       hold-node step as the clamp opens                   -3.74      -3.01       -4.64
+cds_loss_pct        loss of the C_hold divider                          1.28       1.16        1.42
+sample_step_mv      C_a step as the sample switch opens                 -0.14      -0.06       -0.22
+feedthrough_pct     share of INT's reset step on C_a while sampled      0.95       0.88        1.04
 follower_gain       hold node to VOUT                                   0.9988     0.9989      0.9987
 follower_offset_mv  VOUT less the hold node at the clamp level          778.1      867.5       697.4
 ==================  ==================================================  =========  ==========  =========
@@ -62,7 +62,7 @@ model would miss by that much without it.
 The model's 50 nA frame is compared with a 50 nA copy of the core simulated in
 the same run, which the fit does not use. The difference in swing is given in %
 of the transistors' swing, and the row model_agreement limits it to 1% FS. The
-bench gave +0.090% at tt_3v3_27, +0.068% at ss_3v0_m40 and +0.113% at ff_3v6_85.
+bench gave +0.086% at tt_3v3_27, +0.067% at ss_3v0_m40 and +0.111% at ff_3v6_85.
 The remaining 0.1% comes from the divider and follower ratios, which the model
 takes inside the window (0.98802 and 0.99880) while the whole frame gives
 0.98668 and 0.99946.
@@ -74,7 +74,9 @@ takes inside the window (0.98802 and 0.99880) while the whole frame gives
 alone from 0 to 50 nA in 0.5 nA steps. Each point is the first frame after the
 wake and the settle count, at each corner of the electrode range with its
 settle code. The table below lists the record with the parameters of
-tt_3v3_27. The records at ss_3v0_m40 and ff_3v6_85 were not run.
+tt_3v3_27, run on the core before the protection of WE, C_f and the anodic
+sink were added and not run again since. The records at ss_3v0_m40 and
+ff_3v6_85 were not run.
 
 ========  ======  ======  ==========  ============
 R_s       C_dl    SETTLE  INL (% FS)  gain (mV/nA)
