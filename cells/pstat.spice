@@ -14,7 +14,7 @@ xmn   INT    gate   SN     VSS    sg13_hv_nmos  w=1u   l=20u  ng=1  $ long: low 
 * crossover moved with it. Above gm/(2 pi C_f) this capacitor carries the OTA's
 * output onto SN instead, and the crossover settles near GBW x C_f/(C_f + C_SN)
 * whatever the current.
-xcf   gate   SN            cap_cmim      w=8u   l=8u                 $ 0.1 pF: past gm at 50 nA, 65 deg and more at 10 pA to 50 nA
+xcf   gate   SN            cap_cmim      w=8u   l=8u                 $ 0.1 pF: past gm at 50 nA; 57 deg or more extracted, 10 pA to 50 nA
 
 * electrode isolation
 * The OTA senses SN, not WE. R_iso with the electrode's C_dl gives the zero
