@@ -168,7 +168,7 @@ The table below records the wall time of the longer runs in the sign-off run of 
 | overrange, one channel with the RTL sequencer, one run for each fault | 697 us | 224 to 247 s per run |
 | seqsupply, standard cells at transistor level | 16 us | 218 s at tt_3v3_27 |
 | anodic, core and bias, 20 frames | 2.22 ms | 31 to 37 s per corner |
-| `.ci/run` on a clean clone, 8 cores | | 11 min 13 s of wall time, 66 min of CPU |
+| `.ci/run` on a clean clone, 8 cores | | 10 min 2 s of wall time, 58 min of CPU (the run before gave the same figures in 11 min 13 s) |
 
 The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner, so the channel's benches run the sequencer as its RTL.
 
