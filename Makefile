@@ -10,11 +10,12 @@ JOBS    ?= $(shell nproc)
 CORNERS := tt_3v3_27 ss_3v0_m40 ff_3v6_85
 KIT     := $(PDK_ROOT)/ihp-sg13g2
 CONFIG  := signoff/horpot.toml
+LEAVES  := core
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
 
-.PHONY: all rtl seq-bench reset-test sim sweep wake wake-mismatch settle-count crossings anodic FORCE test unit rules signoff core drc lvs pex model-check flow datasheet clean check-corner
+.PHONY: all layout $(LEAVES) rtl seq-bench reset-test sim sweep wake wake-mismatch settle-count crossings anodic FORCE test unit rules signoff drc lvs pex model-check flow datasheet clean check-corner
 
 all: rtl
 
@@ -50,10 +51,10 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: unknown corner '$(CORNER)'; choose one of: $(CORNERS)"; exit 2 ;; esac
 
-sim: check-corner rtl core
+sim: check-corner rtl layout
 	signoff sim $(CONFIG) frame --corner $(CORNER) --out build/sim/frame-$(CORNER)
 
-wake: check-corner rtl core
+wake: check-corner rtl layout
 	signoff sim $(CONFIG) wake --corner $(CORNER) --out build/sim/wake-$(CORNER)
 
 # the wake bench over 30 fixed seeds on the extracted core, outside CI
@@ -78,7 +79,7 @@ anodic_iin_100p := -1e-10
 anodic_iin_10p  := -1e-11
 anodic_iin_0    := 0
 
-anodic: core
+anodic: layout
 	@$(MAKE) --no-print-directory -j$(ANODIC_JOBS) $(ANODIC_LOGS)
 	@grep -h '^anodic ' $(ANODIC_LOGS)
 
@@ -90,7 +91,7 @@ build/sim/anodic-%.log: FORCE
 
 FORCE:
 
-sweep: check-corner core
+sweep: check-corner layout
 	@$(PYTHON) scripts/sweep_points.py "$(IIN)" > /dev/null
 	signoff sim $(CONFIG) sweep --corner $(CORNER) --out build/sim/sweep-$(CORNER) \
 	  $$($(PYTHON) scripts/sweep_points.py "$(IIN)")
@@ -103,7 +104,7 @@ sweep: check-corner core
 # signoff sim also judges the capacitance bands of the other cap corners at
 # this corner and then exits with 1, so its status is not taken; the record
 # needs the bench's own log, which a failed fit leaves without err_pct_fs.
-model-check: check-corner core
+model-check: check-corner layout
 	-signoff sim $(CONFIG) model --corner $(CORNER) --out build/sim/model-$(CORNER)
 	grep -q '^err_pct_fs = ' build/sim/model-$(CORNER)/spec/model/$(CORNER)/command.log
 	mkdir -p build/model
@@ -119,28 +120,35 @@ test: rtl unit seq-bench reset-test signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl core
-	signoff run signoff/core.toml -j $(JOBS)
+signoff: rtl layout
+	@for leaf in $(LEAVES); do signoff run signoff/$$leaf.toml -j $(JOBS) || exit 1; done
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn leaves
 # ------------------------------------------------------------------------------
-core: build/gds/core.gds
+# Each leaf has its script in layout/ and its configuration of kind analog in
+# signoff/, which judges its DRC, LVS and extraction.
+layout: $(LEAVES:%=build/gds/%.gds)
 
-build/gds/core.gds: layout/core.py
+$(LEAVES): %: build/gds/%.gds
+
+build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
-	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/core.py $@
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$*.py $@
 
-drc lvs pex: build/gds/core.gds
-	signoff run signoff/core.toml --only $@ -j 2
+drc lvs pex: layout
+	@for leaf in $(LEAVES); do \
+	  signoff run signoff/$$leaf.toml --only $@ -j 2 | tail -n 1; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
 
 # LU.b and the wide-line spaces, measured by the project's own script; the
 # rows latch_up_tie and wide_line_spacing of signoff/horpot.toml judge them
-rules: build/gds/core.gds
-	$(PYTHON_EXE) layout/rules.py $<
+rules: layout
+	@for leaf in $(LEAVES); do $(PYTHON_EXE) layout/rules.py build/gds/$$leaf.gds || exit 1; done
 
-build/core_layout.png: build/gds/core.gds layout/png.py
+build/%_layout.png: build/gds/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # ------------------------------------------------------------------------------

@@ -8,11 +8,8 @@ import os
 import sys
 from collections import defaultdict
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Sheet, grid  # noqa: E402
 
 # device sizes: PCell, w (um), l (um), fingers
 SIZES = {
@@ -69,86 +66,14 @@ R_ISO    = (1, 39)       # w and l of each segment, um
 SEGMENTS = 10
 R_Z      = (1, 80)
 
-LAYERS = {
-    "activ": (1, 0),   "nwell": (31, 0), "tgo":   (44, 0),
-    "poly":  (5, 0),   "cont":  (6, 0),
-    "m1":    (8, 0),   "v1":   (19, 0),  "m2":    (10, 0),  "v2":  (29, 0),
-    "m3":    (30, 0),  "v3":   (49, 0),  "m4":    (50, 0),  "v4":  (66, 0),
-    "m5":    (67, 0),  "tv1":  (125, 0), "tm1":   (126, 0),
-}
-LABELS   = {"m1": (8, 25), "m4": (50, 25)}
-METALS   = ["m1", "m2", "m3", "m4", "m5", "tm1"]
-CUTS     = {"m1": ("v1", 0.19), "m2": ("v2", 0.19), "m3": ("v3", 0.19),
-            "m4": ("v4", 0.19), "m5": ("tv1", 0.42)}
-PADS     = {"m1": 0.29, "m2": 0.39, "m3": 0.39, "m4": 0.39, "m5": 0.64, "tm1": 1.64}
-ENDS     = {"m3": (0.3, 0.39), "m4": (0.39, 0.3), "m5": (0.3, 0.39)}
-SPACINGS = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
-
 WIRE   = 0.3             # M3 risers and M4 tracks
 PITCH  = 0.8             # track pitch
 GAP    = 0.8             # between devices in a row
 STRIP  = 1.0             # tap strip height
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-drawn = defaultdict(db.Region)
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2, net=None):
-    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-    if net is not None:
-        drawn[layer, net].insert(box.to_itype(layout.dbu))
-
-
-def square(layer, x, y, size, net=None):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-
-
-def label(layer, net, x, y):
-    top.shapes(layout.layer(*LABELS[layer])).insert(db.DText(net, grid(x), grid(y)))
-
-
-def stack(net, x, y, lower, upper):
-    """Vias from lower to upper metal. Where a riser or a track goes on from an
-    end of the stack, that end's pad keeps to the wire's width."""
-    i, j = METALS.index(lower), METALS.index(upper)
-    for metal in METALS[i:j + 1]:
-        if metal in (lower, upper) and metal in ENDS and not (metal == "m5" and upper == "tm1"):
-            w, h = ENDS[metal]
-            rect(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2, net)
-        else:
-            square(metal, x, y, PADS[metal], net)
-    for metal in METALS[i:j]:
-        cut, size = CUTS[metal]
-        square(cut, x, y, size)
-
-
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(grid(x), grid(y))))
-
-
-def shapes_of(cell, layer):
-    boxes = []
-    for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
-        if shape.is_box() or shape.is_polygon():
-            boxes.append(shape.dbbox())
-    return boxes
+sheet = Sheet("core")
+rect, square, label, stack = sheet.rect, sheet.square, sheet.label, sheet.stack
+pcell, place = sheet.pcell, sheet.place
 
 
 # ------------------------------------------------------------------------------
@@ -205,20 +130,11 @@ class Row:
 
 
 def transistor(row, name, parts=1):
-    """Places a MOS PCell at the row's next place, with a poly bar and
-    contacts above its gates, and gives its stripes, gates and finger height."""
+    """Places a MOS PCell at the row's next place and gives its stripes,
+    gates and finger height."""
     kind, w, l, ng = SIZES[name]
-    cell = pcell(kind, w=f"{grid(w / parts)}u", l=f"{l}u", ng=ng // parts)
-    x0, y0 = row.x, row.y
-    place(cell, x0, y0)
-    stripes = [b.moved(x0, y0) for b in sorted(shapes_of(cell, "m1"), key=lambda b: b.left)]
-    gates = [b.moved(x0, y0) for b in sorted(shapes_of(cell, "poly"), key=lambda b: b.left)]
-    wf = stripes[0].height()
+    stripes, gates, wf = sheet.transistor(kind, w / parts, l, ng // parts, row.x, row.y)
     assert wf < row.height + 0.001, name
-    for gate in gates:
-        rect("poly", gate.left, gate.top, gate.right, y0 + wf + 0.78)
-        square("cont", gate.center().x, y0 + wf + 0.59, 0.16)
-    rect("poly", gates[0].left, y0 + wf + 0.4, gates[-1].right, y0 + wf + 0.78)
     return stripes, gates, wf
 
 
@@ -262,9 +178,7 @@ def mos(row, name, g, d, s, parts=1, shorted=False, drain_down=False):
 
 
 def tap_strip(row, x1, x2):
-    cell = pcell("ptap1" if row.kind == "nmosHV" else "ntap1", w=f"{grid(x2 - x1)}u", l=f"{STRIP}u")
-    place(cell, x1, row.strip_y)
-    rect("m1", x1 + 0.16, row.strip_y + 0.03, x2 - 0.16, row.strip_y + 0.97, row.tap)
+    sheet.tap("ptap1" if row.kind == "nmosHV" else "ntap1", x1, row.strip_y, x2, row.tap, STRIP)
 
 
 def tap_drop(net, row, x, channel):
@@ -277,9 +191,7 @@ def own_well(row, name, g, d, s):
     well.tap = s
     well.x = row.x + 1.2
     left, right, wf = mos(well, name, g, d, s, drain_down=True)
-    cell = pcell("ntap1", w=f"{grid(right - left)}u", l=f"{STRIP}u")
-    place(cell, left, row.strip_y)
-    rect("m1", left + 0.16, row.strip_y + 0.03, right - 0.16, row.strip_y + 0.97, s)
+    sheet.tap("ntap1", left, row.strip_y, right, s, STRIP)
     rect("nwell", left - 1.0, row.strip_y - 0.9, right + 1.0, row.y + wf + 1.0)
     tap_drop(s, row, left + 0.4, row.below)
     row.x = right + 1.2 + GAP
@@ -556,29 +468,4 @@ for net in PORTS:
     label("m4", net, min(points[channel, net]), track_y(channel, net))
 
 
-# ------------------------------------------------------------------------------
-# Wiring check
-# ------------------------------------------------------------------------------
-# Compare the nets drawn here with one another before the kit's decks run, so
-# that a short between two tracks names its nets.
-def check():
-    failures = 0
-    for layer, space in SPACINGS.items():
-        nets = {net: region.merged() for (lay, net), region in drawn.items() if lay == layer}
-        names = sorted(nets)
-        for i, a in enumerate(names):
-            for b in names[i + 1:]:
-                near = nets[a].sized(int(space * 1000) - 1) & nets[b]
-                if not near.is_empty():
-                    box = near.bbox().to_dtype(layout.dbu)
-                    print(f"{layer}: {a} and {b} closer than {space} um near {box.center()}")
-                    failures += 1
-    return failures
-
-
-failures = check()
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
-box = top.dbbox()
-print(f"core: {box}, {failures} wiring conflicts")
-sys.exit(1 if failures else 0)
+sys.exit(sheet.write(sys.argv[1]))
