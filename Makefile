@@ -10,12 +10,12 @@ JOBS    ?= $(shell nproc)
 CORNERS := tt_3v3_27 ss_3v0_m40 ff_3v6_85
 KIT     := $(PDK_ROOT)/ihp-sg13g2
 CONFIG  := signoff/horpot.toml
-LEAVES  := core
+LEAVES  := core bias lshv guard weprot
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 RTL_OUT := build/rtl/seq.spice build/rtl/seq.json build/rtl/seq.v build/rtl/seq.vvp
 
-.PHONY: all layout $(LEAVES) rtl seq-bench reset-test sim sweep wake wake-mismatch settle-count crossings anodic FORCE test unit rules signoff drc lvs pex model-check flow datasheet clean check-corner
+.PHONY: all layout $(LEAVES) rtl seq-bench reset-test sim sweep wake wake-mismatch settle-count crossings anodic discharge FORCE test unit rules signoff drc lvs pex model-check flow datasheet clean check-corner
 
 all: rtl
 
@@ -24,25 +24,25 @@ all: rtl
 # ------------------------------------------------------------------------------
 rtl: $(RTL_OUT)
 
-$(RTL_OUT) &: rtl/seq.sv flow/synth.ys scripts/seq_spice.py
+$(RTL_OUT) &: rtl/seq.sv flow/synth.ys rtl/seq_spice.py
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/rtl
 	cp $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/rtl/typ.lib
 	yosys -q -l build/rtl/synth.log flow/synth.ys
-	$(PYTHON) scripts/seq_spice.py build/rtl/seq.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice seq build/rtl/seq.spice
+	$(PYTHON) rtl/seq_spice.py build/rtl/seq.json $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice seq build/rtl/seq.spice
 	iverilog -g2012 -o build/rtl/seq.vvp rtl/seq.sv
 
 # the stock OpenROAD flow, from a fresh folder on every run
 flow:
-	scripts/flow
+	flow/run
 
 # the testbench around the real-number model, and the reset test of the RTL
 # and the synthesised netlist
 seq-bench:
-	scripts/seq_bench
+	tb/seq_bench
 
 reset-test: rtl
-	scripts/reset_test
+	tb/reset_test
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -59,15 +59,15 @@ wake: check-corner rtl layout
 
 # the wake bench over 30 fixed seeds on the extracted core, outside CI
 wake-mismatch: check-corner rtl pex
-	scripts/wake_mismatch $(CORNER) 30
+	benches/run/wake_mismatch $(CORNER) 30
 
 # the first frame against the tenth for each settle code, outside CI
 settle-count: check-corner rtl
-	scripts/settle_count $(CORNER)
+	benches/run/settle_count $(CORNER)
 
 # the short benches at the crossings of the ranges, outside CI
 crossings:
-	scripts/crossings
+	benches/run/crossings
 
 # the anodic bench over 100 frames at -100 pA, -10 pA and zero, one thread a
 # run, outside CI; SCHEMATIC=1 simulates the core's schematic
@@ -91,10 +91,14 @@ build/sim/anodic-%.log: FORCE
 
 FORCE:
 
+# the human-body discharge of WE, outside CI
+discharge: check-corner
+	signoff sim benches/discharge.toml discharge --corner $(CORNER) --out build/sim/discharge-$(CORNER)
+
 sweep: check-corner layout
-	@$(PYTHON) scripts/sweep_points.py "$(IIN)" > /dev/null
+	@$(PYTHON) benches/run/sweep_points.py "$(IIN)" > /dev/null
 	signoff sim $(CONFIG) sweep --corner $(CORNER) --out build/sim/sweep-$(CORNER) \
-	  $$($(PYTHON) scripts/sweep_points.py "$(IIN)")
+	  $$($(PYTHON) benches/run/sweep_points.py "$(IIN)")
 
 # ------------------------------------------------------------------------------
 # Real-number model
@@ -110,7 +114,7 @@ model-check: check-corner layout
 	mkdir -p build/model
 	$(PYTHON) model/record.py build/sim/model-$(CORNER)/spec/model/$(CORNER)/command.log \
 	  $(CORNER) build/model/record-$(CORNER).txt
-	$(PYTHON) scripts/model_inl.py build/model/record-$(CORNER).txt | tee build/model/inl-$(CORNER).txt
+	$(PYTHON) model/inl_record.py build/model/record-$(CORNER).txt | tee build/model/inl-$(CORNER).txt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -137,6 +141,9 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/gds
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$*.py $@
 
+# the protection's script also writes its own extraction, build/pex/weprot.spice
+build/gds/weprot.gds: layout/extract.py cells/weprot.spice
+
 drc lvs pex: layout
 	@for leaf in $(LEAVES); do \
 	  signoff run signoff/$$leaf.toml --only $@ -j 2 | tail -n 1; \
@@ -161,9 +168,9 @@ DATASHEET_DIR ?= doc
 datasheet:
 	@test -f build/signoff/horpot/report.json || { echo "error: no sign-off run in build/signoff; run make signoff first"; exit 1; }
 	mkdir -p $(DATASHEET_DIR)
-	$(PYTHON) scripts/plots.py build/signoff/horpot/spec $(DATASHEET_DIR)
-	$(PYTHON) scripts/datasheet.py build/signoff $(DATASHEET_DIR)/datasheet.rst
-	@test "$(DATASHEET_DIR)" = doc || cp doc/core_layout.png $(DATASHEET_DIR)/
+	$(PYTHON) doc/plots.py build/signoff/horpot/spec $(DATASHEET_DIR)
+	$(PYTHON) doc/datasheet.py build/signoff $(DATASHEET_DIR)/datasheet.rst
+	@test "$(DATASHEET_DIR)" = doc || cp $(LEAVES:%=doc/%_layout.png) $(DATASHEET_DIR)/
 
 clean:
 	rm -rf build

@@ -15,6 +15,9 @@
 * loop are a few pA, against about 1 pA that the default gmin puts across each
 * junction.
 .option method=gear maxord=2 reltol=1e-5 gmin=1e-15
+* The extracted bias holds some 250 floating resistor-body nets on tiny
+* capacitors, on which the default solver takes a hundred times longer.
+.option klu
 
 * ==============================================================================
 * Supplies and controls

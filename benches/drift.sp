@@ -17,6 +17,9 @@
 * 1 pA across each junction, so the zero-input operating point has no solution
 * near the anodic sink's handover at some corners.
 .option reltol=1e-5 gmin=1e-15
+* The extracted bias holds some 250 floating resistor-body nets on tiny
+* capacitors, on which the default solver takes a hundred times longer.
+.option klu
 
 * ==============================================================================
 * Supplies and controls

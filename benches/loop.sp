@@ -12,6 +12,11 @@
 .param vdd=3.3 vdd_dig=1.2 vref=0.5 iin=50n
 .param rs=10k cdl=100p
 
+* With the drawn leaves the default solver's operating point fails here (gmin
+* and source stepping, a singular matrix at the OTA's compensation node) and
+* the loop gain comes out near 0.3. KLU finds it.
+.option klu
+
 * The loop closes inside the core, so it is opened in a second, DC-identical
 * copy by grounding Mn's gate for AC. A 1 A test current into SN of each copy
 * gives the closed and opened impedance, and T = Z_open / Z_closed - 1
@@ -57,7 +62,7 @@ cgate2 xc2.xpstat.gate  0    1
 .save v(xc1.xpstat.sn) v(xc2.xpstat.sn)
 
 .control
-* loop gain of each electrode, read by scripts/phase_margin.py
+* loop gain of each electrode, read by benches/measure/phase_margin.py
 foreach rval 10k 100k
   foreach cval 100p 1n
     alterparam rs=$rval

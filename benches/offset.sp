@@ -10,6 +10,16 @@
 
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 
+* KLU finds the operating point with the drawn leaves in a tenth of the time
+* of the default solver, with the same figures to eight digits.
+.option klu
+
+* The drawn leaves hold floating nets (resistor bodies that the extraction
+* ties only through 1e15 Ohm), on which the operating point failed at some
+* corners and left the channel in a wrong state. A 1e13 Ohm shunt on every
+* node, 0.05 pA at 0.5 V, lets it converge.
+.option rshunt=1e13
+
 * supplies and controls
 * The reset switch holds INT at VDD, so Mn's drain sits where a frame starts.
 vdd    vdd    0    {vdd}

@@ -11,6 +11,15 @@
 .param rs=20k cdl=220p kind=0
 .csparam kind_cs={kind}
 .option method=gear maxord=2 reltol=1e-4
+* The extracted bias holds some 250 floating resistor-body nets on tiny
+* capacitors, on which the default solver takes a hundred times longer.
+.option klu
+
+* The drawn leaves hold floating nets (resistor bodies that the extraction
+* ties only through 1e15 Ohm), on which the operating point failed at some
+* corners and left the channel in a wrong state. A 1e13 Ohm shunt on every
+* node, 0.05 pA at 0.5 V, lets it converge.
+.option rshunt=1e13
 
 * ==============================================================================
 * Supplies and bench pins

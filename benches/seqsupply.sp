@@ -22,9 +22,9 @@ rset1  settle1   0  1k
 rset0  settle0   0  1k
 cpins  clk       0  10f
 
-* In reset the clock gate is shut, as after the first settle count in power-down.
-* After reset the sequencer counts that settle count, which clocks the same
-* registers as a frame.
+* After reset the sequencer counts its first settle count, which clocks the
+* same registers as a frame. The current in reset is printed for comparison
+* only, and benches/seqidle.sp takes power-down as in use.
 xseq   vdd_dig 0 clk rst_n en settle1 settle0 ready valid
 +      en_d hold_d bleed_d rst_d clamp_d smp_d                       seq
 

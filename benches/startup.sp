@@ -38,6 +38,9 @@ xch    hnode   0     cap_cmim w=26u l=26u
 * measures
 * ------------------------------------------------------------------------------
 .option method=gear maxord=2
+* The extracted bias holds some 250 floating resistor-body nets on tiny
+* capacitors, on which the default solver takes a hundred times longer.
+.option klu
 .save i(vunit) i(vib) v(en_a) v(supply) v(vclamp)
 
 .control

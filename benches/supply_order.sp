@@ -12,6 +12,9 @@
 * One run stopped on a timestep too small at a level shifter's output while
 * VDD_DIG rose, so the truncation error is taken tighter than the default.
 .option method=gear maxord=2 reltol=1e-4 trtol=3
+* The extracted bias holds some 250 floating resistor-body nets on tiny
+* capacitors, on which the default solver takes a hundred times longer.
+.option klu
 
 * vdd_first 1 ramps VDD first, 0 ramps VDD_DIG first. latch_x 1 starts every
 * level shifter's node x high and y low, 0 the other way round.

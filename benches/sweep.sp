@@ -20,6 +20,9 @@
 * input without a shunt on every node. A 1 fS shunt still left 50 nA without
 * one at ss with the resistors' bcs; 10 fS adds below 40 fA.
 .option reltol=1e-5 gmin=1e-15 rshunt=1e14
+* The extracted bias holds some 250 floating resistor-body nets on tiny
+* capacitors, on which the default solver takes a hundred times longer.
+.option klu
 
 * ==============================================================================
 * Supplies and controls

@@ -8,11 +8,18 @@
 .include cells/pstat.spice
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 .option method=gear maxord=2 reltol=1e-4 itl1=1000
+* The extracted bias holds some 250 floating resistor-body nets on tiny
+* capacitors, on which the default solver takes a hundred times longer.
+.option klu
 
 * The default gmin of 1e-12 S across every junction left some mismatch
 * samples without an operating point, and ngspice's transient fallback then
 * started the 1 nF electrode 120 mV from its power-down level.
-.option gmin=1e-15
+* The drawn leaves hold floating nets (resistor bodies that the extraction
+* ties only through 1e15 Ohm), on which the operating point failed at some
+* corners and left the channel in a wrong state. A 1e13 Ohm shunt on every
+* node, 0.05 pA at 0.5 V, lets it converge.
+.option gmin=1e-15 rshunt=1e13
 
 * ==============================================================================
 * Supplies and bench pins
@@ -163,7 +170,7 @@ let r_series = -0.1 / i_rep
 let settled_low = sn_low_end - iin_low_cs * r_series
 let settled_high = sn_high_end - iin_high_cs * r_series
 
-* electrode error against its settled value, read by scripts/wake_band.py
+* electrode error against its settled value, read by benches/measure/wake_band.py
 let error_low = v(we_low) - settled_low
 let error_high = v(we_high) - settled_high
 wrdata wake_low.txt error_low v(en)

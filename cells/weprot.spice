@@ -16,28 +16,22 @@
 xdup1  PAD    shield        dpantenna  l=1.26u  w=27.78u  $ stripe of the kit's DCPDiode, its NWell is shield
 xdup2  PAD    shield        dpantenna  l=1.26u  w=27.78u  $ second stripe, as the kit's pad
 
-* The dpantenna model holds only the P+ to NWell junction. Its NWell also
-* meets the substrate, so the kit's well-to-substrate junction is added by
-* hand: an isolbox with its p-well tied to its NWell, which leaves only the
-* ddnwpsub junction. It is sized as the well that holds both stripes beside an
-* ntap (about 8 by 30 um) and leaks about 7 pA at 85 C, into shield. It is
-* drawn as no device of its own, so LVS must leave it out.
-xwsh   shield shield  VSS   isolbox    l=30u    w=8u      $ NWell of xdup1 and xdup2
-
 * pad pair, down
 * An NWell on PAD would leak to the substrate at VREF (7 pA for the same well
-* at 85 C), so the N+ stripes sit in a p-well isolated by an isolbox. The
-* p-well is shield and the box's NWell is VDD, so the box's own junctions
-* leak into shield and the rails only.
+* at 85 C), so the N+ stripes sit in a p-well isolated by nBuLay under an
+* NWell ring on VDD. The p-well is shield, so the box's own junctions leak
+* into shield and the rails only. The box is drawn from the isolbox's layers
+* without its recognition, because signoff's LVS reader knows no isolbox, so
+* its junctions and that of the up pair's NWell stand beside the cell in the
+* benches.
 xddn1  shield PAD           dantenna   l=1.26u  w=27.78u  $ stripe of the kit's DCNDiode, in the isolated p-well
 xddn2  shield PAD           dantenna   l=1.26u  w=27.78u  $ as xddn1
-xbox   shield VDD     VSS   isolbox    l=32u    w=10u     $ holds both stripes and a ptap ring
 
 * rail diodes
-xdvss1 VSS    shield        dantenna   l=1.26u  w=27.78u  $ stripe of the kit's DCNDiode
-xdvss2 VSS    shield        dantenna   l=1.26u  w=27.78u  $ as xdvss1
-xdvdd1 shield VDD           dpantenna  l=1.26u  w=27.78u  $ NWell on VDD, its well junction is on the rails
-xdvdd2 shield VDD           dpantenna  l=1.26u  w=27.78u  $ as xdvdd1
+* The kit's ESD cells carry their own guard rings and a forward model for a
+* discharge.
+xdvss  VDD    shield  VSS   diodevss_4kv                  $ the kit's ESD diode, two N+ stripes on shield
+xdvdd  VDD    shield  VSS   diodevdd_4kv                  $ the kit's ESD diode, two P+ stripes on shield
 
 * shield bias
 xrhold VREF   shield  VSS   rppd       w=1u     l=385u  b=0  $ 100 kOhm: 1 nA of rail-diode current drops 0.1 mV

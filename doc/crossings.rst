@@ -7,7 +7,7 @@ horpot crossing runs
 
 The corners of the locked limits pair slow devices with cold and low supply,
 and fast devices with hot and high supply. The stated ranges also allow the
-four crossings below, which ``scripts/ngrun`` runs by name.
+four crossings below, which ``benches/run/ngrun`` runs by name.
 
 ============  =======  ==================  ===========  ======  =======  ======
 crossing      devices  resistors and caps  temperature  VDD     VDD_DIG  VREF
@@ -32,14 +32,14 @@ extremes stay with the first two crossings.
 ``make crossings`` runs the short benches at each crossing, one ngspice run and
 one thread a bench, three at a time, in ``build/crossings``. The benches are
 ``startup``, ``offset``, ``loop`` at 1 nA and 50 nA through
-``scripts/phase_margin.py``, ``sweep`` through ``scripts/inl.py``,
+``benches/measure/phase_margin.py``, ``sweep`` through ``benches/measure/inl.py``,
 ``blocks/lshv_delay`` and ``blocks/guard_detect``. The drift bench runs only at
 ff_3v0_85, because its row is judged at 85 C. The runs took 40 s of wall time
 and 108 s of CPU for the four crossings, and 24 s and 62 s for the three corners.
 
 Every figure is from the schematic with the kit's devices. No figure comes from
 an extracted layout. The figures come from ``make crossings`` and
-``scripts/crossings tt_3v3_27 ss_3v0_m40 ff_3v6_85`` on the design as it now
+``benches/run/crossings tt_3v3_27 ss_3v0_m40 ff_3v6_85`` on the design as it now
 stands: the eight-unit pair of 45 um units with loads of 9/24, the feedforward
 capacitor C_f, the anodic sink and the protection of WE. The sweep bench's
 operating point at 50 nA failed at ss_bcs_27 with a shunt of 1 fS on every

@@ -235,7 +235,7 @@ covers each. Minor findings are marked m.
 |     | from the run.                          |          |                                        |                                          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | m   | The extraction leaves the rppd bodies  | low      | The kit's rppd model carries the       | benches/blocks/rppd_body.sp at tt_3v3_27 |
-|     | of R_iso and R_z on floating nets.     |          | body's capacitance to its bulk         | and ff_3v6_85 (scripts/ngrun).           |
+|     | of R_iso and R_z on floating nets.     |          | body's capacitance to its bulk         | and ff_3v6_85 (benches/run/ngrun).           |
 |     |                                        |          | terminal, 5.63 fF for one R_iso        |                                          |
 |     |                                        |          | segment, so the extracted netlist      |                                          |
 |     |                                        |          | keeps it and no capacitor is added. No |                                          |
@@ -275,4 +275,52 @@ ranges and the assembled macro, which are not built yet.
 |     | too much for CI, and -10 pA moves the  |          | excursion and its rate over the last   | make anodic (abuse document, 5.3). CI    |
 |     | unrepaired WE too little.              |          | ten; the 100-frame run at three        | wall time in the README.                 |
 |     |                                        |          | currents is make anodic, recorded.     |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+
+
+1.6 Review of the margins work
+------------------------------
+
+The landed protection of WE, the anodic sink, the feedforward capacitor, the
+enlarged input pair and the sequencer's latch were read against the
+specification and the plan, with one short probe of the anodic bench. F1 to
+F3 are its findings, and the table below gives each with its test.
+
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| id  | failing case                           | severity | fix                                    | test or run                              |
++=====+========================================+==========+========================================+==========================================+
+| F1  | cells/weprot.spice held xwsh, an       | medium   | Both are removed from the cell. The    | signoff/weprot.toml: DRC, LVS and        |
+|     | isolbox that stood for the NWell's     |          | isolated p-well is drawn from the      | extraction, rows weprot_leak and         |
+|     | substrate junction and is drawn as no  |          | isolbox's layers without its           | weprot_leak_zero at 85 C (0.0186 pA);    |
+|     | device, and xbox, an isolbox that      |          | recognition, the rail diodes are the   | the same rows in signoff/horpot.toml.    |
+|     | Magic does not extract; no LVS can     |          | kit's ESD cells, which send the cell   | signoff's LVS refusal of isolbox is a    |
+|     | pass either.                           |          | to the kit's KLayout LVS deck, and the | tool row in signoff/pending.             |
+|     |                                        |          | protection is simulated from the       |                                          |
+|     |                                        |          | project's own extraction               |                                          |
+|     |                                        |          | (layout/extract.py). The well          |                                          |
+|     |                                        |          | junctions stand beside the cell in the |                                          |
+|     |                                        |          | protection's bench (protection         |                                          |
+|     |                                        |          | document, 7.2).                        |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| F2  | No bench showed a discharge, because   | medium   | A discharge bench applies 2 kV of the  | make discharge (benches/discharge.toml,  |
+|     | the kit's antenna diode models hold no |          | human-body model from WE to VSS and to | outside CI): SN reaches 10.1 V against   |
+|     | forward conduction.                    |          | VDD in both polarities, with the       | VSS at +2 kV, against a 7.3 nm gate      |
+|     |                                        |          | stripes as the kit's ESD diode models  | oxide and 5.3 V of drain breakdown in    |
+|     |                                        |          | of the same area and the kit's RC-     | the kit's process specification          |
+|     |                                        |          | triggered rail clamp. The datasheet    | (protection document, 8.2). It stays     |
+|     |                                        |          | states the clamp that the chip must    | open in signoff/pending, and the clamp   |
+|     |                                        |          | provide on VDD.                        | built without the kit's antenna diode is |
+|     |                                        |          |                                        | a tool row there.                        |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| F3  | seq_power_down was taken with RST_N    | medium   | The stops are the models' numerics,    | Rows seq_power_down (seqidle bench,      |
+|     | low, while in use the sequencer sits   |          | not a race: every node held a clean    | tt_3v3_27) and seq_power_down_gate (the  |
+|     | with RST_N high and EN low after its   |          | logic level at the stop, and its cycle | gated clock stays below 0.1 V over the   |
+|     | first settle count; runs in that state |          | moved with each change of solver, step | record); goal power_down_total.          |
+|     | stopped with 'timestep too small' at   |          | limit, edges and tolerances (design    |                                          |
+|     | clock edges.                           |          | failures, 6.5). The row is taken by    |                                          |
+|     |                                        |          | benches/seqidle.sp in the state of     |                                          |
+|     |                                        |          | use, with the first count on a 10 MHz  |                                          |
+|     |                                        |          | clock, 1 pF on clk and rst_n and vntol |                                          |
+|     |                                        |          | of 0.1 mV, over 20 cycles of the 1 MHz |                                          |
+|     |                                        |          | clock after the gate has shut.         |                                          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+

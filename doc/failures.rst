@@ -354,8 +354,8 @@ benches, on the schematic.
   The first wake measure multiplied the error by a vector of ``time > t_en``
   and took the last time outside the band with ``vecmax``. It printed 0 us at
   every corner while the electrode moved 8.8 mV at hold release. The band is
-  now found by ``scripts/wake_band.py``, which has known-answer tests, and the
-  phase-margin search moved the same way to ``scripts/phase_margin.py``.
+  now found by ``benches/measure/wake_band.py``, which has known-answer tests, and the
+  phase-margin search moved the same way to ``benches/measure/phase_margin.py``.
 
 4.11 Start-up time from the last rising crossing
   The start-up bench timed the last rising crossing of 90% and so ignored an
@@ -483,6 +483,54 @@ benches, on the schematic.
   final one (seqsupply bench, tt_3v3_27). Gating the request with RST_N
   brought them to 57.22 nA and 57.25 nA.
 
+6.5 Power-down record stopped at clock edges
+  The power-down row was first taken in reset. Taken as in use (RST_N high,
+  EN low, after the first settle count), the seqsupply bench stopped with
+  'timestep too small' on clk or rst_n before the clock gate had shut. A
+  record of every node around the stop at 34.5 us showed clean logic levels,
+  the count at 27 and nothing switching but the clock, and the cycle of the
+  stop moved with each change of the numerics, so the stop is the models'
+  numerics and no race. The attempts are listed below (tt_3v3_27, gear,
+  maxord 2, reltol 1e-4, trtol 3 unless stated).
+
+  +------------------------------------------------+--------------------------+
+  | change                                         | result                   |
+  +================================================+==========================+
+  | none, 100 ns step limit                        | stop at 34.5 us, clk     |
+  +------------------------------------------------+--------------------------+
+  | KLU                                            | stop at 40.0 us, clk     |
+  +------------------------------------------------+--------------------------+
+  | 10 ns clock edges and a 1e12 Ohm shunt         | stop at 18.0 us, rst_n   |
+  +------------------------------------------------+--------------------------+
+  | clock from a tanh, with no breakpoints         | stop at 6.5 us, rst_n    |
+  +------------------------------------------------+--------------------------+
+  | 2, 20 ns step limit                            | stop at 14.0, 72.5 us    |
+  +------------------------------------------------+--------------------------+
+  | 5 ns step limit                                | whole 110 us, 57.18 nA   |
+  |                                                | in use, 60 min of CPU    |
+  +------------------------------------------------+--------------------------+
+  | pin levels 1 mV inside the rails               | stop at 21.5 us, clk     |
+  +------------------------------------------------+--------------------------+
+  | first count on a 10 MHz clock, 5 ns limit      | stop at 6.2 us, rst_n    |
+  +------------------------------------------------+--------------------------+
+  | as above with 1 pF on clk and rst_n, or vntol  | through the 10 MHz count |
+  | 0.1 mV, or both                                | (12 us run)              |
+  +------------------------------------------------+--------------------------+
+  | 10 MHz count, 1 pF and vntol 0.1 mV, no limit  | whole 32 us, 56.75 nA    |
+  +------------------------------------------------+--------------------------+
+  | the same on a 1 MHz count                      | stop at 72.5 us, rst_n   |
+  +------------------------------------------------+--------------------------+
+  | vntol 1 mV, 1 MHz or 10 MHz count              | stop at 38.0, 2.55 us    |
+  +------------------------------------------------+--------------------------+
+
+  Newton cannot settle the resistor-fed clk and rst_n nets to the default
+  1 uV at the first step of some edges, and whether a given edge fails
+  depends on the step sequence that leads to it. benches/seqidle.sp keeps the
+  run that went through: the first count on a 10 MHz clock, 1 pF on clk and
+  rst_n, and vntol 0.1 mV. ngspice is deterministic, so the same netlist
+  repeats it, but a change of the netlist or of ngspice can move a stop into
+  the record, which then fails the row rather than passing it.
+
 7. Protection of WE
 ===================
 
@@ -497,3 +545,79 @@ benches, on the schematic.
   the box's NWell on VDD, and the protection leaks 18 fA. signoff also refuses
   ddnwpsub by name, so the hand-added well junction is an isolbox with its
   p-well tied to its NWell.
+
+7.2 Isolation box refused by LVS
+  With xbox, the kit's isolbox, in the schematic, signoff's LVS stopped with
+  "xbox uses isolbox, which is neither a defined subcircuit nor a device of
+  the kit", and xwsh, the isolbox that stood for the up pair's NWell junction,
+  is drawn as no device at all. Both were taken out of the cell. The isolated
+  p-well is drawn from the isolbox's layers (nBuLay, an NWell ring on VDD and
+  its N+ tie) without the recognition layer or label, and the junctions of
+  both wells stand beside the cell in the protection's bench.
+
+7.3 Antenna diode sized wrongly inside nBuLay
+  In a flat extraction Magic gave a dantenna inside nBuLay the square root of
+  the p-well's area for l and w, and LVS failed with area 423.4 against
+  70.006 um2. The rail diodes are now the kit's ESD cells, which send the
+  protection to the kit's KLayout LVS deck, and the protection is simulated
+  from the project's own extraction (layout/extract.py), which holds 169.9 fF
+  of wiring against Magic's 224.2 fF.
+
+7.4 Drawing rules of the isolated well
+  The P+ ring inside the isolated p-well sat 0.34 um from its NWell ring
+  (nmosi.b, nmosi.c), and arrays of Via2 on overlapping plates collided
+  (V2.a, V2.b). The ring moved to 0.61 um, and every via now sits on one
+  lattice for the cell. The first draw also left rhold's shield end open, with
+  its via stack below the end of the shield bus (LVS: a net on one terminal),
+  and the bus was extended.
+
+7.5 Discharge bench stalled in the kit's rail clamp
+  The discharge bench with the kit's sg13g2_IOPadIOVdd cell did not finish
+  20 ns of simulated time in five minutes. Parts of the cell run alone in a
+  second. The stall follows the small dantenna on the clamp's gate: one such
+  diode behind 1 kOhm, ramped to 5 V in 100 ns, stalls ngspice as well, and a
+  copy of its model runs once either the transit time (tt) or the soft
+  breakdown (nbv) is removed. The bench now builds the clamp from the kit's RC
+  resistor and inverter cells and the clamp's 172 fingers in two devices,
+  without that diode, and runs in 21 s.
+
+8. Layout of the bias, level shifter and guard
+==============================================
+
+8.1 Dummy straps beside the resistor chain
+  The dummy segments of the bias's first resistor row were strapped down
+  through the second row to the VSS bus, and the layout script's own net
+  check reported VSS closer than 0.18 um to a segment of xr3 on Metal1. The
+  dummies of that row are now strapped within it and dropped to the VSS track
+  above the array.
+
+8.2 Extracted bias slow to simulate
+  The bias's 50 us bench took 165 s on the extracted block against 1.5 s on
+  the schematic. Magic extracts each rppd segment's body as a floating net,
+  some 250 of them, each coupled to its segment's ends by 0.01 to 0.04 fF, and
+  the default sparse solver stalls on them. With KLU the same netlist runs in
+  5.3 s with figures equal to seven digits, so the transient benches of the
+  channel select KLU. The noise bench keeps the default solver, because KLU
+  breaks .noise.
+
+8.3 Centroid of the clamp-level divider
+  The first split of xr2 between the two resistor rows (12 and 14 segments)
+  put its centroid 1.5 um from that of xr3. A split of 13 and 13 brings the
+  three centroids within 0.11 um.
+
+8.4 Metal1 sliver at the level shifter's tap strip
+  The PMOS source stripes of the level shifter ran into the ntap strip, whose
+  Metal1 from the shared tap helper starts 0.16 um inside the PCell while the
+  stripes sit 0.07 um inside, and DRC found six M1.a slivers of 0.09 um. The
+  strip's Metal1 is widened to the PCell's own.
+
+8.5 Guard wiring on the detector's mirror gate
+  The first guard layout carried 215 fF of wiring, 35 fF of it on stack1 from
+  poly and Metal1 bars along the 30 um and 150 um gates. A contact tab at the
+  middle of each long gate brought the total to 181 fF and stack1 to 27 fF.
+
+8.6 Planted fault rejected by the build
+  The first planted slip strapped xmk2's gate to y, and its Metal3 riser then
+  overlapped that of xmp2, so the layout script's own net check failed the
+  build and signoff counted no catch. The slip was moved to xmk1, whose riser
+  stays short of the PMOS riser, and LVS catches it.

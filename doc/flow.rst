@@ -6,7 +6,7 @@ horpot sequencer flow
 =========
 
 The frame sequencer is placed and routed on sg13g2_stdcell by the stock
-OpenROAD flow for ihp-sg13g2. ``make flow`` runs it through ``scripts/flow`` in
+OpenROAD flow for ihp-sg13g2. ``make flow`` runs it through ``flow/run`` in
 an empty folder under ``build/flow`` and prints the figures of the rows
 flow_setup, flow_hold, flow_violations and flow_derate. The sign-off bench
 ``flow`` runs the same script. A run takes about 90 s of wall time on three
@@ -42,7 +42,7 @@ stricter than their use.
 3. Results
 ==========
 
-The routed sequencer gives the figures below, from ``scripts/flow`` run in a
+The routed sequencer gives the figures below, from ``flow/run`` run in a
 working copy on two cores. Slack is taken at each corner after extraction, and
 the derate is read back from the final SDC.
 

@@ -53,7 +53,7 @@ catch a missing clamp or a sample on the wrong edge.
 1.2 Reset test
 --------------
 
-``scripts/reset_test`` runs ``tb/reset_tb.sv`` on the RTL and on the netlist
+``tb/reset_test`` runs ``tb/reset_tb.sv`` on the RTL and on the netlist
 that ``make rtl`` writes, with the PDK's standard-cell Verilog models. RST_N goes
 from unknown to low at time zero and is low for 20 cycles, and again for 20
 cycles inside a frame, with EN and SETTLE driven and CLK running. Every output
@@ -132,7 +132,7 @@ power-down counts that follow are those of section 1.1.
 The figures below come from this arrangement. The supply currents are from
 the synthesised netlist with every standard cell at transistor level (seqsupply
 bench, tt_3v3_27), and the timing from OpenSTA on the block that
-``scripts/flow`` routed, with its extraction. The flow's own figures are in
+``flow/run`` routed, with its extraction. The flow's own figures are in
 the sequencer flow document, section 3.
 
 ==============================================  ================  =========

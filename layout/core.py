@@ -6,10 +6,9 @@
 
 import os
 import sys
-from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Sheet, grid  # noqa: E402
+from draw import Row, Rows, Sheet, grid  # noqa: E402
 
 # device sizes: PCell, w (um), l (um), fingers
 SIZES = {
@@ -66,10 +65,6 @@ R_ISO    = (1, 39)       # w and l of each segment, um
 SEGMENTS = 10
 R_Z      = (1, 80)
 
-WIRE   = 0.3             # M3 risers and M4 tracks
-PITCH  = 0.8             # track pitch
-GAP    = 0.8             # between devices in a row
-STRIP  = 1.0             # tap strip height
 
 sheet = Sheet("core")
 rect, square, label, stack = sheet.rect, sheet.square, sheet.label, sheet.stack
@@ -91,125 +86,12 @@ CHANNELS = {
            "lim", "vg", "VOUT", "pbias", "INT", "tail"],
     "c5": ["VREF", "nd", "INT", "A", "H", "VSS", "slow", "gate", "SN", "n1"],
 }
-channel_base = {}
-points = defaultdict(list)
-
-
-def track_y(channel, net):
-    return channel_base[channel] + 0.6 + PITCH * CHANNELS[channel].index(net)
-
-
-def channel_top(channel):
-    return channel_base[channel] + 0.6 + PITCH * len(CHANNELS[channel])
-
-
-def drop(net, layer, x, y, channel):
-    """Connects a pin on layer at (x, y) to its track by an M3 riser."""
-    ty = track_y(channel, net)
-    stack(net, x, y, layer, "m3")
-    low, high = min(y, ty), max(y, ty)
-    if high - low < 0.5:
-        high = low + 0.5
-    rect("m3", x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15, net)
-    stack(net, x, ty, "m3", "m4")
-    points[channel, net].append(x)
-
-
-# ------------------------------------------------------------------------------
-# Transistors
-# ------------------------------------------------------------------------------
-class Row:
-    def __init__(self, kind, y, height, below, above):
-        self.kind, self.y, self.height, self.below, self.above = kind, y, height, below, above
-        self.tap = "VSS" if kind == "nmosHV" else "VDD"
-        self.x = 0.0
-
-    @property
-    def strip_y(self):
-        return self.y - 2.1
-
-
-def transistor(row, name, parts=1):
-    """Places a MOS PCell at the row's next place and gives its stripes,
-    gates and finger height."""
-    kind, w, l, ng = SIZES[name]
-    stripes, gates, wf = sheet.transistor(kind, w / parts, l, ng // parts, row.x, row.y)
-    assert wf < row.height + 0.001, name
-    return stripes, gates, wf
-
-
-def mos(row, name, g, d, s, parts=1, shorted=False, drain_down=False):
-    """Draws one transistor of the row and joins it to its tracks.
-
-    Gates and drains rise to the channel above, sources drop to the channel
-    below unless they are on the row's tap net, which joins the tap strip. A
-    device drawn in parts places one part, with w and ng divided. A shorted
-    device has its drain on its source bar."""
-    x0, y0 = row.x, row.y
-    stripes, gates, wf = transistor(row, name, parts)
-    right = stripes[-1].right + 0.07
-    rect("m1", gates[0].left, y0 + wf + 0.44, gates[-1].right, y0 + wf + 0.74, g)
-
-    # source bar
-    sources = stripes if shorted else stripes[0::2]
-    for stripe in sources:
-        rect("m1", stripe.left, y0, stripe.right, y0 - 0.7, s)
-    rect("m1", sources[0].left, y0 - 0.7, sources[-1].right, y0 - 0.4, s)
-    if s == row.tap:
-        rect("m1", sources[0].left, y0 - 0.7, sources[-1].right, row.strip_y + 0.5, s)
-    else:
-        drop(s, "m1", stripes[0].center().x, y0 - 0.55, row.below)
-
-    # drain bar
-    if not shorted:
-        yd = y0 + wf / 2
-        drains = stripes[1::2]
-        for stripe in drains:
-            cx = stripe.center().x
-            rect("m1", cx - 0.105, yd - 0.225, cx + 0.105, yd + 0.225, d)
-            square("v1", cx, yd, 0.19)
-        dx = drains[-1].center().x + 0.35
-        rect("m2", drains[0].center().x - 0.2, yd - 0.15, dx + 0.15, yd + 0.15, d)
-        drop(d, "m2", dx, yd, row.below if drain_down else row.above)
-
-    drop(g, "m1", gates[0].center().x, y0 + wf + 0.59, row.above)
-    row.x = right + GAP
-    return x0, right, wf
-
-
-def tap_strip(row, x1, x2):
-    sheet.tap("ptap1" if row.kind == "nmosHV" else "ntap1", x1, row.strip_y, x2, row.tap, STRIP)
-
-
-def tap_drop(net, row, x, channel):
-    drop(net, "m1", x, row.strip_y + 0.5, channel)
-
-
-def own_well(row, name, g, d, s):
-    """A PMOS in its own well, body on its source, among the NMOS of a row."""
-    well = Row("pmosHV", row.y, row.height, row.below, row.above)
-    well.tap = s
-    well.x = row.x + 1.2
-    left, right, wf = mos(well, name, g, d, s, drain_down=True)
-    sheet.tap("ntap1", left, row.strip_y, right, s, STRIP)
-    rect("nwell", left - 1.0, row.strip_y - 0.9, right + 1.0, row.y + wf + 1.0)
-    tap_drop(s, row, left + 0.4, row.below)
-    row.x = right + 1.2 + GAP
-
-
-def dummy(row, name, side):
-    """A pair-sized PMOS with every terminal on VDD, at one end of the pair."""
-    x0, y0 = row.x, row.y
-    stripes, gates, wf = transistor(row, name)
-    right = stripes[-1].right + 0.07
-    for stripe in stripes:
-        rect("m1", stripe.left, y0, stripe.right, y0 - 0.7, "VDD")
-    rail = x0 - 0.45 if side == "left" else right + 0.15
-    rect("m1", rail, y0 - 0.7, rail + 0.3, y0 + wf + 0.74, "VDD")
-    left, outer = min(rail, x0), rail + 0.3
-    rect("m1", left, y0 + wf + 0.44, max(outer, gates[-1].right), y0 + wf + 0.74, "VDD")
-    rect("m1", left, row.strip_y + 0.5, max(outer, right), y0 - 0.4, "VDD")
-    row.x = right + GAP
+wiring = Rows(sheet, SIZES, CHANNELS)
+channel_base, points = wiring.channel_base, wiring.points
+track_y, channel_top, drop = wiring.track_y, wiring.channel_top, wiring.drop
+transistor, mos, dummy = wiring.transistor, wiring.mos, wiring.dummy
+tap_strip, tap_drop, own_well = wiring.tap_strip, wiring.tap_drop, wiring.own_well
+tm1_down, m5_down = wiring.tm1_down, wiring.m5_down
 
 
 # ------------------------------------------------------------------------------
@@ -330,19 +212,6 @@ def unit_origin(col, row):
     return ax + UNIT_PITCH * col, ay + UNIT_PITCH * row + (ROW_GAP if row == 2 else 0)
 
 
-def tm1_down(net, x, y_from, y_to):
-    """TopMetal1 down from a top plate, then TopVia1 onto a Metal5 pad."""
-    rect("tm1", x - 0.82, y_to - 0.82, x + 0.82, y_from, net)
-    stack(net, x, y_to, "m5", "tm1")
-
-
-def m5_down(net, x, y_from, channel, width=1.0):
-    ty = track_y(channel, net)
-    rect("m5", x - width / 2, ty - 0.2, x + width / 2, y_from, net)
-    stack(net, x, ty, "m4", "m5")
-    points[channel, net].append(x)
-
-
 unit = pcell("cmim", w=f"{CAP_UNIT}u", l=f"{CAP_UNIT}u")
 for row, kinds in enumerate(ARRAY):
     for col, kind in enumerate(kinds):
@@ -446,26 +315,10 @@ RISERS = {
     "ay":      36,
 }
 for net, x in RISERS.items():
-    channels = [c for c in CHANNELS if points.get((c, net))]
-    assert len(channels) > 1, net
-    ys = [track_y(c, net) for c in channels]
-    rect("m5", x - WIRE / 2, min(ys) - 0.15, x + WIRE / 2, max(ys) + 0.15, net)
-    for channel in channels:
-        stack(net, x, track_y(channel, net), "m4", "m5")
-        points[channel, net].append(x)
-
-for (channel, net), xs in points.items():
-    y = track_y(channel, net)
-    x1, x2 = min(xs) - 0.2, max(xs) + 0.2
-    if x2 - x1 < 0.5:
-        x2 = x1 + 0.5
-    rect("m4", x1, y - WIRE / 2, x2, y + WIRE / 2, net)
-
-PORTS = ["en_a", "hold", "bleed", "rst_b", "smp", "smp_b", "clamp", "nbias", "pbias",
-         "vclamp", "VREF", "VOUT"]
-for net in PORTS:
-    channel = next(c for c in CHANNELS if points.get((c, net)))
-    label("m4", net, min(points[channel, net]), track_y(channel, net))
+    wiring.riser(net, x)
+wiring.tracks()
+wiring.label_ports(["en_a", "hold", "bleed", "rst_b", "smp", "smp_b", "clamp", "nbias", "pbias",
+                   "vclamp", "VREF", "VOUT"])
 
 
 sys.exit(sheet.write(sys.argv[1]))

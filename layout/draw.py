@@ -139,3 +139,166 @@ class Sheet:
         self.layout.write(path)
         print(f"{self.top.name}: {self.top.dbbox()}, {failures} wiring conflicts")
         return 1 if failures else 0
+
+
+# ------------------------------------------------------------------------------
+# Rows of transistors between channels of tracks
+# ------------------------------------------------------------------------------
+class Row:
+    def __init__(self, kind, y, height, below, above):
+        self.kind, self.y, self.height, self.below, self.above = kind, y, height, below, above
+        self.tap = "VSS" if kind == "nmosHV" else "VDD"
+        self.x = 0.0
+
+    @property
+    def strip_y(self):
+        return self.y - 2.1
+
+
+class Rows:
+    """Rows of MOS PCells on one sheet, joined by Metal3 risers to Metal4
+    tracks in the channels between the rows. channels lists each channel's
+    nets bottom to top, and sizes gives each device's PCell, w, l and ng."""
+
+    WIRE  = 0.3              # M3 risers and M4 tracks
+    PITCH = 0.8              # track pitch
+    GAP   = 0.8              # between devices in a row
+    STRIP = 1.0              # tap strip height
+
+    def __init__(self, sheet, sizes, channels):
+        self.sheet, self.sizes, self.channels = sheet, sizes, channels
+        self.channel_base = {}
+        self.points = defaultdict(list)
+
+    def track_y(self, channel, net):
+        return self.channel_base[channel] + 0.6 + self.PITCH * self.channels[channel].index(net)
+
+    def channel_top(self, channel):
+        return self.channel_base[channel] + 0.6 + self.PITCH * len(self.channels[channel])
+
+    def drop(self, net, layer, x, y, channel):
+        """Connects a pin on layer at (x, y) to its track by an M3 riser."""
+        sheet, ty = self.sheet, self.track_y(channel, net)
+        sheet.stack(net, x, y, layer, "m3")
+        low, high = min(y, ty), max(y, ty)
+        if high - low < 0.5:
+            high = low + 0.5
+        sheet.rect("m3", x - self.WIRE / 2, low - 0.15, x + self.WIRE / 2, high + 0.15, net)
+        sheet.stack(net, x, ty, "m3", "m4")
+        self.points[channel, net].append(x)
+
+    def transistor(self, row, name, parts=1):
+        """Places a MOS PCell at the row's next place and gives its stripes,
+        gates and finger height."""
+        kind, w, l, ng = self.sizes[name]
+        stripes, gates, wf = self.sheet.transistor(kind, w / parts, l, ng // parts, row.x, row.y)
+        assert wf < row.height + 0.001, name
+        return stripes, gates, wf
+
+    def mos(self, row, name, g, d, s, parts=1, shorted=False, drain_down=False, gate_down=False):
+        """Draws one transistor of the row and joins it to its tracks.
+
+        Gates and drains rise to the channel above unless sent down, sources
+        drop to the channel below unless they are on the row's tap net, which
+        joins the tap strip. A device drawn in parts places one part, with w
+        and ng divided. A shorted device has its drain on its source bar."""
+        rect, square, drop = self.sheet.rect, self.sheet.square, self.drop
+        x0, y0 = row.x, row.y
+        stripes, gates, wf = self.transistor(row, name, parts)
+        right = stripes[-1].right + 0.07
+        rect("m1", gates[0].left, y0 + wf + 0.44, gates[-1].right, y0 + wf + 0.74, g)
+
+        # source bar
+        sources = stripes if shorted else stripes[0::2]
+        for stripe in sources:
+            rect("m1", stripe.left, y0, stripe.right, y0 - 0.7, s)
+        rect("m1", sources[0].left, y0 - 0.7, sources[-1].right, y0 - 0.4, s)
+        if s == row.tap:
+            rect("m1", sources[0].left, y0 - 0.7, sources[-1].right, row.strip_y + 0.5, s)
+        else:
+            drop(s, "m1", stripes[0].center().x, y0 - 0.55, row.below)
+
+        # drain bar
+        if not shorted:
+            yd = y0 + wf / 2
+            drains = stripes[1::2]
+            for stripe in drains:
+                cx = stripe.center().x
+                rect("m1", cx - 0.105, yd - 0.225, cx + 0.105, yd + 0.225, d)
+                square("v1", cx, yd, 0.19)
+            dx = drains[-1].center().x + 0.35
+            rect("m2", drains[0].center().x - 0.2, yd - 0.15, dx + 0.15, yd + 0.15, d)
+            drop(d, "m2", dx, yd, row.below if drain_down else row.above)
+
+        drop(g, "m1", gates[0].center().x, y0 + wf + 0.59, row.below if gate_down else row.above)
+        row.x = right + self.GAP
+        return x0, right, wf
+
+    def dummy(self, row, name, side, net="VDD"):
+        """A unit with every terminal on net, at one end of a group."""
+        rect = self.sheet.rect
+        x0, y0 = row.x, row.y
+        stripes, gates, wf = self.transistor(row, name)
+        right = stripes[-1].right + 0.07
+        for stripe in stripes:
+            rect("m1", stripe.left, y0, stripe.right, y0 - 0.7, net)
+        rail = x0 - 0.45 if side == "left" else right + 0.15
+        rect("m1", rail, y0 - 0.7, rail + 0.3, y0 + wf + 0.74, net)
+        left, outer = min(rail, x0), rail + 0.3
+        rect("m1", left, y0 + wf + 0.44, max(outer, gates[-1].right), y0 + wf + 0.74, net)
+        rect("m1", left, row.strip_y + 0.5, max(outer, right), y0 - 0.4, net)
+        row.x = right + self.GAP
+
+    def tap_strip(self, row, x1, x2):
+        kind = "ptap1" if row.kind == "nmosHV" else "ntap1"
+        self.sheet.tap(kind, x1, row.strip_y, x2, row.tap, self.STRIP)
+
+    def tap_drop(self, net, row, x, channel):
+        self.drop(net, "m1", x, row.strip_y + 0.5, channel)
+
+    def own_well(self, row, name, g, d, s):
+        """A PMOS in its own well, body on its source, among the NMOS of a row."""
+        well = Row("pmosHV", row.y, row.height, row.below, row.above)
+        well.tap = s
+        well.x = row.x + 1.2
+        left, right, wf = self.mos(well, name, g, d, s, drain_down=True)
+        self.sheet.tap("ntap1", left, row.strip_y, right, s, self.STRIP)
+        self.sheet.rect("nwell", left - 1.0, row.strip_y - 0.9, right + 1.0, row.y + wf + 1.0)
+        self.tap_drop(s, row, left + 0.4, row.below)
+        row.x = right + 1.2 + self.GAP
+
+    def tm1_down(self, net, x, y_from, y_to):
+        """TopMetal1 down from a top plate, then TopVia1 onto a Metal5 pad."""
+        self.sheet.rect("tm1", x - 0.82, y_to - 0.82, x + 0.82, y_from, net)
+        self.sheet.stack(net, x, y_to, "m5", "tm1")
+
+    def m5_down(self, net, x, y_from, channel, width=1.0):
+        ty = self.track_y(channel, net)
+        self.sheet.rect("m5", x - width / 2, ty - 0.2, x + width / 2, y_from, net)
+        self.sheet.stack(net, x, ty, "m4", "m5")
+        self.points[channel, net].append(x)
+
+    def riser(self, net, x):
+        """A Metal5 riser at x joining the net's tracks in every channel."""
+        channels = [c for c in self.channels if self.points.get((c, net))]
+        assert len(channels) > 1, net
+        ys = [self.track_y(c, net) for c in channels]
+        self.sheet.rect("m5", x - self.WIRE / 2, min(ys) - 0.15, x + self.WIRE / 2, max(ys) + 0.15, net)
+        for channel in channels:
+            self.sheet.stack(net, x, self.track_y(channel, net), "m4", "m5")
+            self.points[channel, net].append(x)
+
+    def tracks(self):
+        """Draws each track from its leftmost to its rightmost connection."""
+        for (channel, net), xs in self.points.items():
+            y = self.track_y(channel, net)
+            x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+            if x2 - x1 < 0.5:
+                x2 = x1 + 0.5
+            self.sheet.rect("m4", x1, y - self.WIRE / 2, x2, y + self.WIRE / 2, net)
+
+    def label_ports(self, nets):
+        """Labels each port at the left end of its track in its lowest channel."""
+        for net in nets:
+            channel = next(c for c in self.channels if self.points.get((c, net)))
+            self.sheet.label("m4", net, min(self.points[channel, net]), self.track_y(channel, net))

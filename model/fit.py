@@ -89,9 +89,13 @@ def write_deck(path, corner, header, netlist, names):
 * A 10 fA seed starts the operating point on Mn's side of the anodic sink's
 * handover and is gone before the reset is released. At zero current the loop
 * rests on a few pA, against about 1 pA that the default gmin puts across each
-* junction. At -40 C the operating point of the four copies also needs a 1 fS
-* shunt on every node, which adds below 4 fA.
-.option method=gear maxord=2 reltol=1e-5 gmin=1e-15 rshunt=1e15
+* junction. The operating point of the four copies also needs a shunt on every
+* node: 1 fS served the schematic leaves at -40 C, and the drawn leaves'
+* floating resistor bodies need 0.1 pS at 27 C, which adds 0.05 pA at 0.5 V.
+.option method=gear maxord=2 reltol=1e-5 gmin=1e-15 rshunt=1e13
+* KLU, because the extracted bias's floating resistor bodies stall the default
+* solver.
+.option klu
 
 vvdd    vdd       0  {{vdd}}
 vvref   vref_src  0  {{vref}}

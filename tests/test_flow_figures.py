@@ -12,7 +12,7 @@ import pytest
 from scriptrun import figures, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "flow_figures.py"
+SCRIPT = ROOT / "flow" / "figures.py"
 CASES = ROOT / "tests" / "cases"
 
 
@@ -124,7 +124,7 @@ def test_failed_flow_prints_no_figure(tmp_path):
     (old / "5_2_route.log").write_text((CASES / "flow_route.log").read_text())
     env = dict(os.environ, FLOW_HOME=str(tmp_path / "noflow"),
                SIGNOFF_DIR=str(tmp_path / "run"), PDK_ROOT=os.environ.get("PDK_ROOT", "/"))
-    result = subprocess.run([ROOT / "scripts" / "flow"], capture_output=True, text=True,
+    result = subprocess.run([ROOT / "flow" / "run"], capture_output=True, text=True,
                             env=env, cwd=ROOT)
     assert result.returncode != 0
     assert "the flow failed" in result.stderr

@@ -11,7 +11,7 @@ import pytest
 from scriptrun import figures, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "inl.py"
+SCRIPT = ROOT / "benches" / "measure" / "inl.py"
 CASES = ROOT / "tests" / "cases"
 
 

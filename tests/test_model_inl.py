@@ -10,7 +10,7 @@ import pytest
 from scriptrun import figures, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "model_inl.py"
+SCRIPT = ROOT / "model" / "inl_record.py"
 CASES = ROOT / "tests" / "cases"
 
 

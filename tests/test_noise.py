@@ -14,7 +14,7 @@ import pytest
 from scriptrun import figures, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "noise.py"
+SCRIPT = ROOT / "benches" / "measure" / "noise.py"
 CASES = ROOT / "tests" / "cases"
 
 spec = importlib.util.spec_from_file_location("noise", SCRIPT)

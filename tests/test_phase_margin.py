@@ -12,7 +12,7 @@ import pytest
 from scriptrun import all_values, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "phase_margin.py"
+SCRIPT = ROOT / "benches" / "measure" / "phase_margin.py"
 CASES = ROOT / "tests" / "cases"
 
 

@@ -16,7 +16,7 @@ NETLIST = ROOT / "build" / "rtl" / "seq.v"
 # holds only what it reads.
 def make_copy(tmp_path):
     assert NETLIST.is_file(), "make rtl builds the netlist first"
-    for folder in ("scripts", "tb", "rtl"):
+    for folder in ("tb", "rtl"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     (tmp_path / "build" / "rtl").mkdir(parents=True)
     shutil.copy(NETLIST, tmp_path / "build" / "rtl" / "seq.v")
@@ -25,7 +25,7 @@ def make_copy(tmp_path):
 
 def run(root):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([str(root / "scripts" / "reset_test")], capture_output=True,
+    return subprocess.run([str(root / "tb" / "reset_test")], capture_output=True,
                           text=True, env=env, cwd=root)
 
 

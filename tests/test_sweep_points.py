@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches" / "run"))
 
 import sweep_points  # noqa: E402
 
@@ -39,8 +39,8 @@ def test_bad_ranges_fail(spec):
 
 
 def test_command_line():
-    good = subprocess.run([sys.executable, str(ROOT / "scripts/sweep_points.py"), "0:5n:50n"], capture_output=True, text=True)
+    good = subprocess.run([sys.executable, str(ROOT / "benches/run/sweep_points.py"), "0:5n:50n"], capture_output=True, text=True)
     assert good.returncode == 0
     assert good.stdout.split() == ["--at", "istart=0", "--at", "istep=5e-09", "--at", "istop=5e-08"]
-    bad = subprocess.run([sys.executable, str(ROOT / "scripts/sweep_points.py"), "0:5n"], capture_output=True, text=True)
+    bad = subprocess.run([sys.executable, str(ROOT / "benches/run/sweep_points.py"), "0:5n"], capture_output=True, text=True)
     assert bad.returncode == 2 and "START:STEP:STOP" in bad.stderr

@@ -12,7 +12,7 @@ import pytest
 from scriptrun import all_values as values, run_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "wake_band.py"
+SCRIPT = ROOT / "benches" / "measure" / "wake_band.py"
 CASES = ROOT / "tests" / "cases"
 
 ENABLE_S = 5e-6

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model_inl.py
+# inl_record.py
 # INL and gain of the model's linearity record
 # ==============================================================================
 
@@ -8,7 +8,7 @@ import math
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "measure"))
 from inl import SweepError, fit  # noqa: E402
 
 
@@ -40,7 +40,7 @@ def read_record(path):
 
 def main(argv):
     if len(argv) != 2:
-        raise SweepError("usage: model_inl.py RECORD")
+        raise SweepError("usage: inl_record.py RECORD")
     worst_inl = 0.0
     gains = []
     for (r_s, c_dl), points in read_record(argv[1]).items():
@@ -59,5 +59,5 @@ if __name__ == "__main__":
     try:
         main(sys.argv)
     except SweepError as error:
-        print(f"model_inl.py: {error}", file=sys.stderr)
+        print(f"inl_record.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# flow_figures.py
+# figures.py
 # Slack, violations, derate and leakage from the flow's logs
 # ==============================================================================
 
@@ -164,7 +164,7 @@ def read(path):
 
 def main(argv):
     if len(argv) != 4:
-        raise FlowError("usage: flow_figures.py REPORT_LOG ROUTE_LOG FINAL_SDC")
+        raise FlowError("usage: figures.py REPORT_LOG ROUTE_LOG FINAL_SDC")
     report, route, sdc = (read(path) for path in argv[1:])
 
     slack = read_slack(report)
@@ -187,5 +187,5 @@ if __name__ == "__main__":
     try:
         main(sys.argv)
     except FlowError as error:
-        print(f"flow_figures.py: {error}", file=sys.stderr)
+        print(f"figures.py: {error}", file=sys.stderr)
         sys.exit(1)

@@ -29,7 +29,7 @@ The clamp of the CDS opens half a clock after the integrator's reset is released
 
 ## 2. Results
 
-The potentiostat, integrator and CDS core is drawn (`layout/core.py`) and every bench simulates its extraction (capacitance only), while the bias reference, the level shifters, the guard and the protection of WE stay schematics with the kit's devices. The real-number model (`model/`) is fitted to the extracted core at each corner. Each figure below comes from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/horpot.toml`, bench decks in `benches/`) over tt_3v3_27, ss_3v0_m40 and ff_3v6_85, and names its bench and worst corner. Only a last line of SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN with the items of `signoff/pending` open. The datasheet (`doc/datasheet.rst`, written by `make datasheet`) carries the same figures.
+Every analog block is drawn (`layout/`): the potentiostat, integrator and CDS core, the bias reference, the level shifter, the guard and the protection of WE, and every bench simulates their extractions (capacitance only). The real-number model (`model/`) is fitted to the extracted channel at each corner. Each figure below comes from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/horpot.toml`, bench decks in `benches/`) over tt_3v3_27, ss_3v0_m40 and ff_3v6_85, and names its bench and worst corner. Only a last line of SIGNOFF PASS is signed off. This run ends SIGNOFF OPEN with the items of `signoff/pending` open, and each drawn leaf's own configuration ends SIGNOFF PASS. The datasheet (`doc/datasheet.rst`, written by `make datasheet`) carries the same figures.
 
 The specification's power figures hold both supplies with the sequencer. They are the two goals at the top of the table, which add the sequencer's own 1.2 V figures (rows seq_power_active and seq_power_down, from the seqsupply bench with the standard cells at transistor level) to the channel's share (rows power_active and power_down, from the frame bench, which sequences the channel with the RTL).
 
@@ -97,11 +97,25 @@ With VDD absent, VREF feeds the VDD rail through the protection's 100 kOhm and i
 
 A 0.1 pF cap_cmim from Mn's gate to SN (C_f) carries the loop above gm/(2 pi C_f), so the crossover sits near 1.3 to 1.9 MHz whatever the input current, and the margin no longer rests on the wiring. With the protection and 31 fF of bond pad in front of WE, the extracted core holds 57.6 degrees at 50 nA and 78.8 degrees from 10 pA. On the schematic (`signoff sim --schematic`) the same bench gives 65.4 degrees at 50 nA and 97.8 degrees at 100 pA at ss_3v0_m40, and 64.5 and 95.9 degrees at ff_3v6_85. Sides of 6, 10 and 12 um gave less at 50 nA than the 8 um kept (`doc/failures.rst`, 2.17). Below the crossover the phase stays above -180 degrees at every frequency: its lowest point over the sign-off run's loop curves is -165.6 degrees at 1.4 kHz, 1 nA, on the smallest electrode at tt_3v3_27, where the loop gain is 55 dB.
 
-### 2.2 Core layout
+### 2.2 Layout
 
-The core is 178 um by 204 um (core.area_um2 = 36348) and carries 1173 fF of extracted wiring capacitance (core.wiring_fF), from `signoff run signoff/core.toml`, which passes DRC, LVS and extraction. The input pair is a common-centroid row of eight units a side with a dummy at each end, the loads are interdigitated, C_int, C_a and C_hold are seven, one and four units of one 0.5 pF capacitor, R_iso is ten equal segments, C_f stands beside the settling sink's capacitor, and the anodic sink's seven devices sit in the rows of the devices they work with. The picture below is written by `layout/png.py` from the GDS (`make build/core_layout.png`).
+Every analog block is drawn by a short script in `layout/` from the kit's PCells, with the helpers of `layout/draw.py`, and each passes DRC, LVS and extraction in its own configuration of kind analog (`signoff/core.toml`, `bias.toml`, `lshv.toml`, `guard.toml`, `weprot.toml`), with one row on that block alone from a short bench. `signoff/horpot.toml` gives all five leaves their layouts, so every bench of the channel simulates their extractions (capacitance only). The table below gives each block's area and extracted wiring capacitance from its own sign-off run, and its block row.
+
+| block | area (um2) | wiring (fF) | in the channel | block row, worst figure | matching kept |
+|---|---|---|---|---|---|
+| core (potentiostat, integrator, CDS) | 36348 | 1173 | 1 | core_swing, 1.072 to 1.293 V | input pair as a common-centroid row of eight units a side, interdigitated loads, C_int, C_a and C_hold from one 0.5 pF unit, R_iso from ten equal segments |
+| bias | 34462 | 1916 | 1 | bias_vclamp, 1.538 to 1.637 V; bias_unit_current, 0.754 to 1.314 uA | K = 4 device and its unit as a common centroid, the PMOS mirrors side by side, xr2, xrx and xr3 from 28.08 um segments interleaved in two mirrored rows |
+| lshv | 458 | 22 | 6 | lshv_delay, 5.13 ns at most; lshv_static, 0.133 nA at most | latch pair and buffers mirrored about one axis, the input inverter's PMOS in its own NWell on VDD_DIG |
+| guard | 6482 | 181 | 1 | guard_code, 90 nV at most | the kit's rules only |
+| weprot (protection of WE) | 4313 | 170 | 1 | weprot_leak, 0.0186 pA | every diffusion on the pad inside a ring held at shield |
+
+The channel's analog blocks cover 84354 um2 in all, counting the six level shifters, before the assembly of the macro. The protection's wiring comes from the project's own extraction (`layout/extract.py`), because Magic extracts none of the kit's ESD cells (`doc/protection.rst`, 7.2). `layout/rules.py` measures the largest distance from N+ to a substrate tie (LU.b, 20 um) and the wide-line spaces on every layout: 11.1, 9.2, 5.0, 3.0 and 1.86 um for the core, bias, level shifter, guard and protection, with no spacing violation. The pictures below are written by `layout/png.py` from each GDS (`make build/NAME_layout.png`).
 
 ![core layout](doc/core_layout.png)
+![bias layout](doc/bias_layout.png)
+![level shifter layout](doc/lshv_layout.png)
+![guard layout](doc/guard_layout.png)
+![protection layout](doc/weprot_layout.png)
 
 ### 2.3 Electrode offset and wake-up over mismatch
 
@@ -153,7 +167,7 @@ make sim      # one frame of the whole channel at tt_3v3_27 (CORNER=ss_3v0_m40 f
 make test     # builds the sequencer and the core from source, runs the unit tests, the testbench, the reset test and both sign-off runs
 ```
 
-Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make core drc lvs pex`, `make rules`, `make rtl`, `make model-check CORNER=tt_3v3_27` (the model bench and the model's linearity record), `make seq-bench`, `make reset-test`, `make flow` (the sequencer through the stock OpenROAD flow) and `make datasheet` (writes `doc/datasheet.rst` and its curves from the last sign-off run in `build/signoff`), and, outside CI, `make wake-mismatch` (on the extracted core), `make anodic`, `make settle-count` and `make crossings`. The kit's analog pad cell runs through the protection's bench from `benches/kitpad.toml`, a configuration that CI does not run (`doc/protection.rst`, 4.2).
+Other targets are `make sweep IIN=0:5n:50n`, `make wake`, `make layout drc lvs pex` (every drawn leaf), `make rules`, `make rtl`, `make model-check CORNER=tt_3v3_27` (the model bench and the model's linearity record), `make seq-bench`, `make reset-test`, `make flow` (the sequencer through the stock OpenROAD flow) and `make datasheet` (writes `doc/datasheet.rst` and its curves from the last sign-off run in `build/signoff`), and, outside CI, `make wake-mismatch` (on the extracted core), `make anodic`, `make settle-count`, `make crossings` and `make discharge` (the human-body discharge of WE, `doc/protection.rst`, 8). The kit's analog pad cell runs through the protection's bench from `benches/kitpad.toml`, a configuration that CI does not run (`doc/protection.rst`, 4.2).
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It runs every bench at the three corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the run ends in SIGNOFF OPEN, which CI accepts, and SIGNOFF FAIL or ERROR fails CI. The two layout rules that `layout/rules.py` measures on the GDS are rows of signoff/horpot.toml, one run for each drawn layout. The tools yosys, ngspice, iverilog, the OpenROAD flow under `FLOW_HOME`, KLayout's Python module (`PYTHON_EXE`) and the IHP SG13G2 PDK under `PDK_ROOT` come with the machine image; `.ci/run` installs the Debian and Python packages it uses.
 
@@ -177,15 +191,15 @@ The standard-cell sequencer alone at transistor level costs about 12 s of CPU pe
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit per block, and the parents pstat, core, channel and horpot |
-| layout | the core's layout script, the rule measure and the picture writer |
-| rtl | the sequencer in SystemVerilog |
-| model | the real-number model of the channel and the macro, its fit bench and the linearity record |
-| tb | the sequencer's testbench, the reset test and the model's own benches |
-| flow | the Yosys synthesis script and the OpenROAD flow's configuration, constraints and report hook |
+| layout | one layout script per drawn block, their shared drawing helpers, the protection's own extraction, the rule measure and the picture writer |
+| rtl | the sequencer in SystemVerilog and the writer of its transistor-level netlist |
+| model | the real-number model of the channel and the macro, its fit bench, the linearity record and its INL |
+| tb | the sequencer's testbench, the reset test, the model's own benches and the commands that run them |
+| flow | the Yosys synthesis script, the OpenROAD flow's configuration, constraints and report hook, the command that runs it and the reader of its figures |
 | benches | sign-off benches, and the kit pad's comparison configuration; benches/blocks holds the block design benches |
-| scripts | the line fit, the noise integral, the netlist writer, the flow, testbench and reset-test commands, the plots and the datasheet writer |
+| benches/measure, benches/run | the measures that the benches' post steps call (line fit, noise integral, phase margin, wake band), and the runners of decks outside signoff |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | tests | unit tests of the measurement code, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc | the datasheet, the design review table, the design failure notes, the abuse, protection, crossing, model, sequencer and flow documents, the curves and the layout picture |
+| doc | the datasheet, the design review table, the design failure notes, the abuse, protection, crossing, model, sequencer and flow documents, the curves and the layout pictures, and the writers of the datasheet and its curves |
 
-`build/rtl/seq.spice` is written by `make rtl` from the synthesised netlist by `scripts/seq_spice.py`, and is never committed.
+`build/rtl/seq.spice` is written by `make rtl` from the synthesised netlist by `rtl/seq_spice.py`, and is never committed.
