@@ -10,26 +10,23 @@
 
 .param vdd=3.3 vdd_dig=1.2 vref=0.5
 
-* KLU finds the operating point with the drawn leaves in a tenth of the time
-* of the default solver, with the same figures to eight digits.
-.option klu
-
-* The drawn leaves hold floating nets (resistor bodies that the extraction
-* ties only through 1e15 Ohm), on which the operating point failed at some
-* corners and left the channel in a wrong state. A 1e13 Ohm shunt on every
-* node, 0.05 pA at 0.5 V, lets it converge.
-.option rshunt=1e13
+* With the drawn leaves a DC operating point of the whole channel fails for
+* some mismatch samples, and a failed one leaves the loop in a wrong state.
+* The channel is therefore powered up from zero in a transient and read once
+* the electrode has settled. KLU runs it in a tenth of the time of the
+* default solver.
+.option klu method=gear maxord=2
 
 * supplies and controls
 * The reset switch holds INT at VDD, so Mn's drain sits where a frame starts.
-vdd    vdd    0    {vdd}
-ven    en     0    {vdd}
+vdd    vdd    0    pwl(0 0 5u {vdd})
+ven    en     0    pwl(0 0 5u {vdd})
 vref   vr     0    {vref}
 vhold  hold   0    0
 vrst   rstb   0    0
-vsmp   smp    0    {vdd}
+vsmp   smp    0    pwl(0 0 5u {vdd})
 vsmpb  smpb   0    0
-vclmp  clamp  0    {vdd}
+vclmp  clamp  0    pwl(0 0 5u {vdd})
 
 * channel
 xbias  vdd    0    en     nbias  pbias  vclamp bias
@@ -43,9 +40,13 @@ cdl    dl     0    220p
 iin    dl     0    50n
 
 .control
-op
-let we_mv = 1000*(v(we) - v(vr))
-let sn_mv = 1000*(v(xcore.xpstat.sn) - v(vr))
+* tau_e of the nominal electrode is about 26 us, so 300 us is over ten
+save v(we) v(vr) v(xcore.xpstat.sn)
+tran 0.5u 300u
+let we_rel = 1000*(v(we) - v(vr))
+let sn_rel = 1000*(v(xcore.xpstat.sn) - v(vr))
+meas tran we_mv avg we_rel from=290u to=300u
+meas tran sn_mv avg sn_rel from=290u to=300u
 print we_mv sn_mv
 .endc
 

@@ -621,3 +621,16 @@ benches, on the schematic.
   overlapped that of xmp2, so the layout script's own net check failed the
   build and signoff counted no catch. The slip was moved to xmk1, whose riser
   stays short of the PMOS riser, and LVS catches it.
+
+8.7 Operating points of the channel with the drawn leaves
+  With the five leaves drawn, the DC operating point of the channel failed at
+  some corners and mismatch samples (gmin and source stepping both failed),
+  and the benches went on from a wrong state: the wake at tt_3v3_27 read
+  99.998 us, the model fit at tt_3v3_27 gave 319 pF, the loop gain read 0.3 at
+  low frequency, and two offset samples read -425 and -476 mV. KLU found the
+  loop's operating point, and a 1e13 Ohm shunt on every node those of the
+  frame, wake, overrange and model benches (the wake at tt_3v3_27 then read
+  22.9 us). The same shunt broke another offset sample, so the offset bench
+  now powers the channel up from zero in a 300 us transient and reads WE at
+  its end, which gave -4.904 mV where the operating point gave -4.859 mV on
+  the same sample.
