@@ -634,3 +634,9 @@ benches, on the schematic.
   now powers the channel up from zero in a 300 us transient and reads WE at
   its end, which gave -4.904 mV where the operating point gave -4.859 mV on
   the same sample.
+
+  In the clean-clone CI run the transient read still gave no value for 8 of
+  60 offset runs at tt_3v3_27, which stopped with 'timestep too small' in the
+  darea diode of a dantenna stripe of the protection, and for 4 of 120 at
+  ss_3v0_m40, whose transient operating point failed. The three offset rows
+  stand in signoff/pending until the offset bench reads every sample.

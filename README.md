@@ -123,7 +123,7 @@ The offset rows are judged over 30 fixed-seed mismatch samples at VREF 0.3 V and
 
 ### 2.4 Working electrode
 
-The protection of WE (`cells/weprot.spice`, `doc/protection.rst`) holds every junction on the pad between the pad and a shield that 100 kOhm of rppd keeps at VREF, so it leaks 0.0184 to 0.0185 pA at 85 C (weprot bench), where the kit's analog pad cell leaks -491 to +2635 pA through the same bench. It puts 138 fF on the electrode's node and adds 1 kOhm in series. A sink that the loop turns on when Mn is starved takes a net anodic current from SN (`doc/abuse.rst`, 5): at -100 pA over 20 frames at 85 C, WE stays within 0.29 mV of its level. `make anodic` ran 100 frames on the extracted core at ss_3v0_m40, 85 C: 0.254 mV and 0.58 mV/s at -100 pA, 0.238 mV and 1.11 mV/s at -10 pA, and 0.237 mV and 0.025 mV/s at zero. The sink holds about 0.25 nA, and while the current is anodic the channel reads about zero.
+The protection of WE (`cells/weprot.spice`, `doc/protection.rst`) holds every junction on the pad between the pad and a shield that 100 kOhm of rppd keeps at VREF, so it leaks 0.0186 pA at 85 C (weprot bench, extracted protection), where the kit's analog pad cell leaks -491 to +2635 pA through the same bench. It puts 168 fF on the electrode's node and adds 1 kOhm in series. A human-body discharge of 2 kV from WE puts 10.1 V on SN against VSS (`make discharge`, `doc/protection.rst`, 8), so the protection is not yet rated for 2 kV, and the chip must hold a clamp between VDD and VSS at least as strong as that of the kit's sg13g2_IOPadIOVdd. A sink that the loop turns on when Mn is starved takes a net anodic current from SN (`doc/abuse.rst`, 5): at -100 pA over 20 frames at 85 C, WE stays within 0.29 mV of its level. `make anodic` ran 100 frames on the extracted core at ss_3v0_m40, 85 C: 0.254 mV and 0.58 mV/s at -100 pA, 0.238 mV and 1.11 mV/s at -10 pA, and 0.237 mV and 0.025 mV/s at zero. The sink holds about 0.25 nA, and while the current is anodic the channel reads about zero.
 
 ### 2.5 Noise
 
