@@ -35,23 +35,24 @@ The specification's power figures hold both supplies with the sequencer. They ar
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| active power, both supplies with the sequencer (goal power_active_total) | 0.35 mW | 0.123 mW | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
-| power-down current, both supplies with the sequencer (goal power_down_total) | 100 nA | 59.7 nA | tt_3v3_27 | extracted core, standard cells | frame, seqsupply |
-| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.173 V | tt_3v3_27 | extracted core | frame |
-| function (output swing, 50 nA) | 0.85 to 1.45 V | 1.072 to 1.294 V | ss_3v0_m40, ff_3v6_85 | extracted core | frame |
-| inl | 0.3 % FS | 0.077 % FS | ff_3v6_85 | extracted core | sweep |
-| drift (85 C) | +/-100 pA | 5.2 to 5.9 pA | ff_3v6_85 | extracted core | drift |
-| we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | -5.91 to -4.31 mV | tt_3v3_27, VREF 0.3 V | extracted core | offset |
-| wake | 50 us | 23 us | ff_3v6_85 | extracted core | wake |
-| power_active (the channel's share) | 0.35 mW | 0.122 mW | tt_3v3_27 | extracted core | frame |
-| power_down (the channel's share) | 100 nA | 2.47 nA | tt_3v3_27 | extracted core | frame |
-| drift_stretch (85 C) | +/-20 pA | 5.93 pA | ff_3v6_85 | extracted core | drift |
+| active power, both supplies with the sequencer (goal power_active_total) | 0.35 mW | 0.121 mW | tt_3v3_27 | extracted channel, standard cells | frame, seqsupply |
+| power-down current, both supplies with the sequencer (goal power_down_total) | 100 nA | 59.4 nA | tt_3v3_27 | extracted channel, standard cells as in use | frame, seqidle |
+| function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.173 V | tt_3v3_27 | extracted channel | frame |
+| function (output swing, 50 nA) | 0.85 to 1.45 V | 1.073 to 1.296 V | ss_3v0_m40, ff_3v6_85 | extracted channel | frame |
+| inl | 0.3 % FS | 0.077 % FS | ff_3v6_85 | extracted channel | sweep |
+| drift (85 C) | +/-100 pA | 5.3 to 6.1 pA | ff_3v6_85 | extracted channel | drift |
+| we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | no figure: 8 of 60 runs gave no value, pending | tt_3v3_27 | extracted channel | offset |
+| wake | 50 us | 23 us | ff_3v6_85 | extracted channel | wake |
+| power_active (the channel's share) | 0.35 mW | 0.121 mW | tt_3v3_27 | extracted channel | frame |
+| power_down (the channel's share) | 100 nA | 2.69 nA | tt_3v3_27 | extracted channel | frame |
+| drift_stretch (85 C) | +/-20 pA | 6.07 pA | ff_3v6_85 | extracted channel | drift |
 | noise_stretch | 200 uV rms | 477 uV rms, unmet | tt_3v3_27 | extracted core and schematic, estimate from .noise plus kT/C | noise |
-| loop_stability (1 nA, 50 nA) | 45 deg | 57.6 deg | ff_3v6_85, 50 nA | extracted core | loop |
-| bias_startup (band of 10%) | 10 us | 0.5 us | ss_3v0_m40 | schematic | startup |
-| model_agreement | +/-1 % FS | 0.067 to 0.11 % FS | ff_3v6_85 | model against extracted core | model |
-| seq_power_down | 60 nA | 57.3 nA | tt_3v3_27 | standard cells as transistors | seqsupply |
+| loop_stability (1 nA, 50 nA) | 45 deg | 57.7 deg | ff_3v6_85, 50 nA | extracted channel | loop |
+| bias_startup (band of 10%) | 10 us | 0.74 us | ss_3v0_m40 | extracted bias | startup |
+| model_agreement | +/-1 % FS | 0.063 to 0.105 % FS | ff_3v6_85 | model against extracted channel | model |
+| seq_power_down (RST_N high, EN low, gate shut, as in use) | 60 nA | 56.75 nA | tt_3v3_27 | standard cells as transistors | seqidle |
 | seq_power_active | 5 uW | 0.86 uW | tt_3v3_27 | standard cells as transistors | seqsupply |
+| seq_power_down_gate (gated clock over the power-down record) | 0.1 V | 5 uV | tt_3v3_27 | standard cells as transistors | seqidle |
 | seq_bench (failed checks) | 0 | 0 | | RTL with the model | seq |
 | seq_reset (unknown outputs) | 0 | 0 | | RTL and synthesised netlist | reset |
 | flow_setup (slow corner) | 0 ns | 0 ns | | routed standard cells | flow |
@@ -65,37 +66,37 @@ The project's own rows are listed below, from the same run.
 
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
-| core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | 1.072 to 1.293 V | ss_3v0_m40, ff_3v6_85 | extracted core | core (signoff/core.toml) |
-| window_zero (whole window at zero input, 85 C) | +/-100 pA | 35.5 to 38.6 pA | tt_3v3_27 | extracted core | drift |
-| loop_margin (1 nA, 50 nA) | 55 deg | 57.6 deg | ff_3v6_85, 50 nA | extracted core, with the protection and the pad | loop |
-| loop_low_current (10 pA, 100 pA) | 45 deg | 78.8 deg | ff_3v6_85, 100 pA | extracted core, with the protection and the pad | loop |
-| ota_offset_sigma (SN less VREF, 30 samples) | 0.4 mV | 0.262 to 0.264 mV | ss_3v0_m40 | extracted core | offset |
-| we_offset_corners (mean +/- 3 sigma, 30 samples) | +/-12 mV | -6.33 to -3.9 mV | ss_3v0_m40, VREF 0.3 V | extracted core | offset |
-| weprot_leak (WE at VREF less 5.5 mV, 85 C) | +/-5 pA | 0.0184 to 0.0185 pA | ff_3v6_85 | schematic | weprot |
-| weprot_leak_zero (WE at VREF, 85 C) | +/-5 pA | -0.000173 to -0.000121 pA | ss_3v0_m40 | schematic | weprot |
-| anodic_excursion (-100 pA, 20 frames, 85 C) | 1 mV | 0.29 mV | ff_3v6_85 | extracted core | anodic |
-| anodic_rate (last ten frames) | 10 mV/s | 0.22 mV/s | ss_3v0_m40 | extracted core | anodic |
-| model_c_eff (one band a cap corner) | 4.0 to 4.4, 4.4 to 4.84, 3.6 to 3.96 pF | 4.154, 4.551, 3.755 pF | | extracted core | model |
-| model_leak | +/-30 pA | 3.6 to 5.7 pA | ff_3v6_85 | extracted core | model |
-| model_cds_loss | 8 % | 1.16 to 1.42 % | | extracted core | model |
-| model_follower_gain | 0.97 to 1.0 | 0.9987 to 0.9989 | | extracted core | model |
-| model_follower_offset | 500 to 1000 mV | 697 to 868 mV | ss_3v0_m40 | extracted core | model |
-| model_vclamp | 1.5 to 1.7 V | 1.538 to 1.637 V | ss_3v0_m40 | schematic bias, extracted core | model |
-| supply order, code held, en_a | 0.3 V | 13 mV | ss_3v0_m40 | extracted core | supply_order |
-| supply order, WE against its held level | 1 mV | 0.081 mV | ff_3v6_85 | extracted core | supply_order |
-| supply order, current with one supply alone | 100 nA | 1.48 nA | tt_3v3_27 | extracted core | supply_order |
-| overrange_step (frame after 200 nA) | +/-0.3 % FS | 61.2 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
-| overrange_recover | 50 us | 79.7 us, unmet | ss_3v0_m40 | extracted core | overrange |
-| overrange_short_step (frame after a short) | +/-0.3 % FS | 70.4 % FS, unmet | ss_3v0_m40 | extracted core | overrange |
-| overrange_short_recover | 50 us | 193 us, unmet | ff_3v6_85 | extracted core | overrange |
-| latch_up_tie (LU.b) | 20 um | 11.1 um | | layout of the core | rules |
-| wide_line_spacing | 0 | 0 | | layout of the core | rules |
+| core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | 1.072 to 1.293 V | ss_3v0_m40, ff_3v6_85 | extracted channel | core (signoff/core.toml) |
+| window_zero (whole window at zero input, 85 C) | +/-100 pA | 35.5 to 38.6 pA | tt_3v3_27 | extracted channel | drift |
+| loop_margin (1 nA, 50 nA) | 55 deg | 57.7 deg | ff_3v6_85, 50 nA | extracted core, with the protection and the pad | loop |
+| loop_low_current (10 pA, 100 pA) | 45 deg | 79.1 deg | ff_3v6_85, 100 pA | extracted core, with the protection and the pad | loop |
+| ota_offset_sigma (SN less VREF, 30 samples) | 0.4 mV | no figure: 4 of 120 runs gave no value, pending | ss_3v0_m40 | extracted channel | offset |
+| we_offset_corners (mean +/- 3 sigma, 30 samples) | +/-12 mV | no figure: 4 of 120 runs gave no value, pending | ss_3v0_m40 | extracted channel | offset |
+| weprot_leak (WE at VREF less 5.5 mV, 85 C) | +/-5 pA | 0.0186 pA | ff_3v6_85 | extracted protection | weprot |
+| weprot_leak_zero (WE at VREF, 85 C) | +/-5 pA | -0.000007 to 0 pA | ff_3v6_85 | extracted protection | weprot |
+| anodic_excursion (-100 pA, 20 frames, 85 C) | 1 mV | 0.32 mV | ff_3v6_85 | extracted channel | anodic |
+| anodic_rate (last ten frames) | 10 mV/s | 0.012 mV/s | ff_3v6_85 | extracted channel | anodic |
+| model_c_eff (one band a cap corner) | 4.0 to 4.4, 4.4 to 4.84, 3.6 to 3.96 pF | 4.154, 4.551, 3.755 pF | | extracted channel | model |
+| model_leak | +/-30 pA | 8.0 to 12.8 pA | ff_3v6_85 | extracted channel | model |
+| model_cds_loss | 8 % | 1.17 to 1.42 % | | extracted channel | model |
+| model_follower_gain | 0.97 to 1.0 | 0.9987 to 0.9989 | | extracted channel | model |
+| model_follower_offset | 500 to 1000 mV | 696 to 867 mV | ss_3v0_m40 | extracted channel | model |
+| model_vclamp | 1.5 to 1.7 V | 1.538 to 1.637 V | ss_3v0_m40 | extracted channel | model |
+| supply order, code held, en_a | 0.3 V | 9.7 mV | ss_3v0_m40 | extracted channel | supply_order |
+| supply order, WE against its held level | 1 mV | 0.081 mV | ff_3v6_85 | extracted channel | supply_order |
+| supply order, current with one supply alone | 100 nA | 1.44 nA | tt_3v3_27 | extracted channel | supply_order |
+| overrange_step (frame after 200 nA) | +/-0.3 % FS | 61.2 % FS, unmet | ss_3v0_m40 | extracted channel | overrange |
+| overrange_recover | 50 us | 79.7 us, unmet | ss_3v0_m40 | extracted channel | overrange |
+| overrange_short_step (frame after a short) | +/-0.3 % FS | 70.4 % FS, unmet | ss_3v0_m40 | extracted channel | overrange |
+| overrange_short_recover | 50 us | 194 us, unmet | ff_3v6_85 | extracted channel | overrange |
+| latch_up_tie (LU.b) | 20 um | 11.1 um | | every drawn layout, worst the core's | rules |
+| wide_line_spacing | 0 | 0 | | every drawn layout | rules |
 
-With VDD absent, VREF feeds the VDD rail through the protection's 100 kOhm and its upper rail diode, so the supply-order current reads negative in that case (-8.72 nA). After an overrange or a short the readout follows the charge through the WE pin within 0.16% FS while it is in range, and the first frame reads high by the charge that the double layer takes back, which any step of the input current also gives. Three attempts are recorded (`doc/failures.rst`, 2.14, and `doc/abuse.rst`, 3). These rows stand in `signoff/pending`.
+With VDD absent, VREF feeds the VDD rail through the protection's 100 kOhm and its upper rail diode, so the supply-order current reads negative in that case (-7.36 nA). After an overrange or a short the readout follows the charge through the WE pin within 0.16% FS while it is in range, and the first frame reads high by the charge that the double layer takes back, which any step of the input current also gives. Three attempts are recorded (`doc/failures.rst`, 2.14, and `doc/abuse.rst`, 3). These rows stand in `signoff/pending`.
 
 ### 2.1 Loop margin
 
-A 0.1 pF cap_cmim from Mn's gate to SN (C_f) carries the loop above gm/(2 pi C_f), so the crossover sits near 1.3 to 1.9 MHz whatever the input current, and the margin no longer rests on the wiring. With the protection and 31 fF of bond pad in front of WE, the extracted core holds 57.6 degrees at 50 nA and 78.8 degrees from 10 pA. On the schematic (`signoff sim --schematic`) the same bench gives 65.4 degrees at 50 nA and 97.8 degrees at 100 pA at ss_3v0_m40, and 64.5 and 95.9 degrees at ff_3v6_85. Sides of 6, 10 and 12 um gave less at 50 nA than the 8 um kept (`doc/failures.rst`, 2.17). Below the crossover the phase stays above -180 degrees at every frequency: its lowest point over the sign-off run's loop curves is -165.6 degrees at 1.4 kHz, 1 nA, on the smallest electrode at tt_3v3_27, where the loop gain is 55 dB.
+A 0.1 pF cap_cmim from Mn's gate to SN (C_f) carries the loop above gm/(2 pi C_f), so the crossover sits near 1.3 to 1.9 MHz whatever the input current, and the margin no longer rests on the wiring. With the protection and 31 fF of bond pad in front of WE, the extracted core holds 57.7 degrees at 50 nA and 79.1 degrees from 10 pA. On the schematic (`signoff sim --schematic`) the same bench gives 65.4 degrees at 50 nA and 97.8 degrees at 100 pA at ss_3v0_m40, and 64.5 and 95.9 degrees at ff_3v6_85. Sides of 6, 10 and 12 um gave less at 50 nA than the 8 um kept (`doc/failures.rst`, 2.17). Below the crossover the phase stays above -180 degrees at every frequency: its lowest point over the sign-off run's loop curves is -165.6 degrees at 1.4 kHz, 1 nA, on the smallest electrode at tt_3v3_27, where the loop gain is 55 dB.
 
 ### 2.2 Layout
 
@@ -119,7 +120,7 @@ The channel's analog blocks cover 84354 um2 in all, counting the six level shift
 
 ### 2.3 Electrode offset and wake-up over mismatch
 
-The offset rows are judged over 30 fixed-seed mismatch samples at VREF 0.3 V and 0.6 V, the locked row at tt_3v3_27 and the project's rows at ss_3v0_m40 and ff_3v6_85. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. The OTA's own offset (SN less VREF) has a sigma of 0.262 to 0.264 mV over those samples on the extracted core, against its budget of 0.4 mV, with input pair units of 45 um and loads of 9/24. The extraction splits each pair unit into its three fingers, which leaves the expected sigma unchanged: over 200 samples at tt_3v3_27 the earlier eight-unit pair gave 0.376 mV on the schematic and 0.364 mV extracted (`doc/failures.rst`, 2.16). Outside CI, `make wake-mismatch` ran the wake bench on the extracted core over 30 seeds: 30 of 30 at ss_3v0_m40 and 30 of 30 at ff_3v6_85 within 50 us.
+The offset rows are judged over 30 fixed-seed mismatch samples at VREF 0.3 V and 0.6 V, the locked row at tt_3v3_27 and the project's rows at ss_3v0_m40 and ff_3v6_85. About 5 mV of the mean is the drop of 50 nA across R_iso, which the limit includes. With the five leaves drawn, 8 of the 60 runs at tt_3v3_27 and 4 of the 120 at the extreme corners gave no value in the clean-clone run, so the three offset rows stand in `signoff/pending` (`doc/failures.rst`, 8.7). Before the leaves were drawn, the OTA's own offset (SN less VREF) had a sigma of 0.262 to 0.264 mV over those samples on the extracted core, against its budget of 0.4 mV, with input pair units of 45 um and loads of 9/24. The extraction splits each pair unit into its three fingers, which leaves the expected sigma unchanged: over 200 samples at tt_3v3_27 the earlier eight-unit pair gave 0.376 mV on the schematic and 0.364 mV extracted (`doc/failures.rst`, 2.16). Outside CI, `make wake-mismatch` ran the wake bench on the extracted core over 30 seeds: 30 of 30 at ss_3v0_m40 and 30 of 30 at ff_3v6_85 within 50 us.
 
 ### 2.4 Working electrode
 
@@ -177,12 +178,11 @@ The table below records the wall time of the longer runs in the sign-off run of 
 
 | run | simulated time | wall time of one run |
 |---|---|---|
-| frame, channel with the RTL sequencer | 458.5 us | 174 to 210 s per corner |
-| wake, two channels on one sequencer | 170 us | 157 to 215 s per corner |
-| overrange, one channel with the RTL sequencer, one run for each fault | 697 us | 224 to 247 s per run |
-| seqsupply, standard cells at transistor level | 16 us | 218 s at tt_3v3_27 |
-| anodic, core and bias, 20 frames | 2.22 ms | 31 to 37 s per corner |
-| `.ci/run` on a clean clone, 8 cores | | 10 min 2 s of wall time, 58 min of CPU (the run before gave the same figures in 11 min 13 s) |
+| frame, channel with the RTL sequencer | 458.5 us | 174 to 210 s per corner (before the leaves were drawn) |
+| wake, two channels on one sequencer | 170 us | 157 to 215 s per corner (before the leaves were drawn) |
+| overrange, one channel with the RTL sequencer, one run for each fault | 697 us | about 9 minutes at ss_3v0_m40 and over 15 minutes at ff_3v6_85 on the drawn leaves |
+| seqidle, standard cells at transistor level, power-down as in use | 32 us | 13 min at tt_3v3_27 |
+| `.ci/run` on a clean clone, 8 cores, drawn leaves | | 28 min 38 s of wall time (1718 s), over the 20 minutes aimed at; the overrange runs at ff_3v6_85 and seqidle set it |
 
 The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner, so the channel's benches run the sequencer as its RTL.
 
