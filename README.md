@@ -182,7 +182,7 @@ The table below records the wall time of the longer runs in the sign-off run of 
 | wake, two channels on one sequencer | 170 us | 157 to 215 s per corner (before the leaves were drawn) |
 | overrange, one channel with the RTL sequencer, one run for each fault | 697 us | about 9 minutes at ss_3v0_m40 and over 15 minutes at ff_3v6_85 on the drawn leaves |
 | seqidle, standard cells at transistor level, power-down as in use | 32 us | 13 min at tt_3v3_27 |
-| `.ci/run` on a clean clone, 8 cores, drawn leaves | | 28 min 38 s of wall time (1718 s), over the 20 minutes aimed at; the overrange runs at ff_3v6_85 and seqidle set it |
+| `.ci/run` on a clean clone, 8 cores, drawn leaves | | 35 min 44 s of wall time (2144 s, green, SIGNOFF OPEN), over the 20 minutes aimed at; the overrange runs at ff_3v6_85 and seqidle set it |
 
 The standard-cell sequencer alone at transistor level costs about 12 s of CPU per simulated microsecond (``benches/blocks/seq_tran.sp``), which would put one frame of the whole channel near 50 minutes per corner, so the channel's benches run the sequencer as its RTL.
 
