@@ -45,6 +45,11 @@ SOURCE = {
     "rules": "layout",
 }
 
+# the condition that a row's figure holds under, printed with its source
+CONDITION = {
+    "drift": "VOUT slope from 15 to 104 us of a channel running from its operating point",
+}
+
 # design values for the electrode tables
 R_ISO_KOHM = {"bcs": 90.0, "typ": 100.0, "wcs": 110.0}
 R_SERIES_KOHM = 1.0
@@ -214,8 +219,10 @@ def characteristics(report, rows):
             limit, unit = match["limit"], match["unit"]
         else:
             figure, worst, limit, unit = "none", item["text"], "", row.get("unit", "")
-        out.append([item["name"], limit, figure, unit, worst, SOURCE.get(bench, "unknown"),
-                    bench, status_word(item, row)])
+        source = SOURCE.get(bench, "unknown")
+        if item["name"] in CONDITION:
+            source += "; " + CONDITION[item["name"]]
+        out.append([item["name"], limit, figure, unit, worst, source, bench, status_word(item, row)])
     return out
 
 
@@ -341,7 +348,8 @@ def electrical(run):
     lines += [
         "The table below gives every row of the sign-off run with its limit, the range",
         "of its figure over the corners, the worst value and where it occurred, the",
-        "source of the figure and the bench that made it. Rows power_active and",
+        "source of the figure, with the condition it holds under where the row's",
+        "name does not give it, and the bench that made it. Rows power_active and",
         "power_down are the channel's share of the goals above.",
         "",
     ]

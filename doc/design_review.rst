@@ -235,7 +235,7 @@ covers each. Minor findings are marked m.
 |     | from the run.                          |          |                                        |                                          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | m   | The extraction leaves the rppd bodies  | low      | The kit's rppd model carries the       | benches/blocks/rppd_body.sp at tt_3v3_27 |
-|     | of R_iso and R_z on floating nets.     |          | body's capacitance to its bulk         | and ff_3v6_85 (benches/run/ngrun).           |
+|     | of R_iso and R_z on floating nets.     |          | body's capacitance to its bulk         | and ff_3v6_85 (benches/run/ngrun).       |
 |     |                                        |          | terminal, 5.63 fF for one R_iso        |                                          |
 |     |                                        |          | segment, so the extracted netlist      |                                          |
 |     |                                        |          | keeps it and no capacitor is added. No |                                          |
@@ -284,7 +284,8 @@ ranges and the assembled macro, which are not built yet.
 The landed protection of WE, the anodic sink, the feedforward capacitor, the
 enlarged input pair and the sequencer's latch were read against the
 specification and the plan, with one short probe of the anodic bench. F1 to
-F3 are its findings, and the table below gives each with its test.
+F3 are its findings, and the table below gives each with its test. D1 was
+found later, in the documents.
 
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
 | id  | failing case                           | severity | fix                                    | test or run                              |
@@ -323,4 +324,8 @@ F3 are its findings, and the table below gives each with its test.
 |     |                                        |          | clock, 1 pF on clk and rst_n and vntol |                                          |
 |     |                                        |          | of 0.1 mV, over 20 cycles of the 1 MHz |                                          |
 |     |                                        |          | clock after the gate has shut.         |                                          |
++-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+
+| D1  | The drift figure named no condition:   | medium   | The README and datasheet give the      | Row window_zero, drift bench.            |
+|     | it holds for a running channel, not    |          | condition; drift-stretch is listed     |                                          |
+|     | the first frames after a wake.         |          | open.                                  |                                          |
 +-----+----------------------------------------+----------+----------------------------------------+------------------------------------------+

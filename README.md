@@ -40,12 +40,12 @@ The specification's power figures hold both supplies with the sequencer. They ar
 | function_tt (output swing, 50 nA) | 0.95 to 1.35 V | 1.173 V | tt_3v3_27 | extracted channel | frame |
 | function (output swing, 50 nA) | 0.85 to 1.45 V | 1.073 to 1.296 V | ss_3v0_m40, ff_3v6_85 | extracted channel | frame |
 | inl | 0.3 % FS | 0.077 % FS | ff_3v6_85 | extracted channel | sweep |
-| drift (85 C) | +/-100 pA | 5.3 to 6.1 pA | ff_3v6_85 | extracted channel | drift |
+| drift (85 C) | +/-100 pA | 5.3 to 6.1 pA, VOUT slope from 15 to 104 us of a channel running from its operating point | ff_3v6_85 | extracted channel | drift |
 | we_offset (mean +/- 3 sigma, 30 samples) | +/-12 mV | no figure: 8 of 60 runs gave no value, pending | tt_3v3_27 | extracted channel | offset |
 | wake | 50 us | 23 us | ff_3v6_85 | extracted channel | wake |
 | power_active (the channel's share) | 0.35 mW | 0.121 mW | tt_3v3_27 | extracted channel | frame |
 | power_down (the channel's share) | 100 nA | 2.69 nA | tt_3v3_27 | extracted channel | frame |
-| drift_stretch (85 C) | +/-20 pA | 6.07 pA | ff_3v6_85 | extracted channel | drift |
+| drift_stretch (85 C) | +/-20 pA | unmet: 35.7 to 37.3 pA over the whole window (window_zero); the first frames after a wake also fail the 20 pA aim | tt_3v3_27 | extracted channel | drift |
 | noise_stretch | 200 uV rms | 477 uV rms, unmet | tt_3v3_27 | extracted core and schematic, estimate from .noise plus kT/C | noise |
 | loop_stability (1 nA, 50 nA) | 45 deg | 57.7 deg | ff_3v6_85, 50 nA | extracted channel | loop |
 | bias_startup (band of 10%) | 10 us | 0.74 us | ss_3v0_m40 | extracted bias | startup |
@@ -67,7 +67,7 @@ The project's own rows are listed below, from the same run.
 | row | limit | figure | worst corner | source | run |
 |---|---|---|---|---|---|
 | core_swing (core and bias, 50 nA) | 0.85 to 1.45 V | 1.072 to 1.293 V | ss_3v0_m40, ff_3v6_85 | extracted channel | core (signoff/core.toml) |
-| window_zero (whole window at zero input, 85 C) | +/-100 pA | 35.5 to 38.6 pA | tt_3v3_27 | extracted channel | drift |
+| window_zero (whole window at zero input, 85 C) | +/-100 pA | 35.7 to 37.3 pA | tt_3v3_27 | extracted channel | drift |
 | loop_margin (1 nA, 50 nA) | 55 deg | 57.7 deg | ff_3v6_85, 50 nA | extracted core, with the protection and the pad | loop |
 | loop_low_current (10 pA, 100 pA) | 45 deg | 79.1 deg | ff_3v6_85, 100 pA | extracted core, with the protection and the pad | loop |
 | ota_offset_sigma (SN less VREF, 30 samples) | 0.4 mV | no figure: 4 of 120 runs gave no value, pending | ss_3v0_m40 | extracted channel | offset |
